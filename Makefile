@@ -1,0 +1,34 @@
+# BEICO
+
+BENCHES := op startup loop gnd_ac gnd_step offset settle
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all table test pytest signoff pending clean
+
+all: table
+
+# run every bench at the typical corner
+table:
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/beico.toml $$bench --corner tt --schematic | grep -v '^Not a sign-off' || exit 1; \
+	done
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+# run every configuration whole
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

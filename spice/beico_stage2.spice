@@ -1,0 +1,21 @@
+* BEICO second stage
+
+.subckt beico_stage2 VDD VSS PB G VOUT
+
+* common-source device
+* 540 uA at tt, gm/Id 12 (gm2 6.3 mS); W and L put G at 0.42 V at ff_hot, mid-window
+xm2 VOUT G VSS VSS sg13_lv_nmos w=50u l=0.25u ng=10 as=11.0p ad=9.5p ps=64.4u pd=53.8u
+
+* current-source load
+* 69 PB units (690 uA at tt), so M2 keeps 250 uA at ss_cold beside the load and divider
+xm3 VOUT PB VDD VDD sg13_lv_pmos w=276u l=1u ng=69 as=53.04p ad=53.04p ps=306.52u pd=306.52u
+
+* gate damping network
+* 1 pF in series with 1.5 kOhm from G to VSS. The capacitor lowers the inner loop's crossover below
+* the current buffer's pole gmc / Cc, and the resistor's zero at 1 / (2 pi Rz Cg), about 100 MHz,
+* returns the phase that the divider loop takes near its own crossover. Bottom plate on VSS, so that
+* G follows its own ground.
+xrz G GZ VSS rppd w=2u l=11.3u
+xcg GZ VSS cap_cmim w=25.7u l=25.7u
+
+.ends beico_stage2
