@@ -3,6 +3,8 @@
 BENCHES := op startup loop gnd_ac gnd_step offset settle
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 
 .PHONY: all table test pytest signoff pending clean
 
@@ -11,7 +13,7 @@ all: table
 # run every bench at the typical corner
 table:
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/beico.toml $$bench --corner tt --schematic | grep -v '^Not a sign-off' || exit 1; \
+	  signoff sim signoff/beico.toml $$bench --corner tt | grep -v '^Not a sign-off'; \
 	done
 
 test: pytest signoff pending

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before design work by three independent passes that had only the
+specification and the plan. Each finding below has a failing case, a severity, the fix and the test
+or run in this repository that covers it. Findings S1 to S4 came later: S1 to S3 from a second
+reading of the plan and the specification, S4 from the first simulations of the whole buffer. No
+requirement of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A beta multiplier left in its zero-current state on the 10 us ramp gives a VOUT that never
+       moves, which is "settled" at once.
+     - blocking
+     - Settling counts until VOUT stays within 1 % of its value at 40 us, which must lie within
+       12 mV of 2 VREF with the reference and M2 currents in their windows. The bench prints the
+       reference and start-up leg currents.
+     - benches/startup.sp at every corner; fault ``startup_miswired_startup``
+   * - R2
+     - A dead circuit couples VSS into the load only through tens of fF and passes the ground rows.
+     - blocking
+     - Every testbench checks VOUT, the reference current and the M2 current over a settled
+       interval of a transient and prints no figure otherwise.
+     - every bench in benches/; fault ``startup_miswired_rejection`` (gnd_ac prints nothing with
+       the reference dead)
+   * - R3
+     - Indirect compensation makes a complex pole pair near sqrt(gm2 gmc / (C_G C_L)) with low
+       damping, and a 30 degree margin.
+     - blocking
+     - Output cascode gmc above 1 mS, and a damping network at G (S1).
+     - benches/loop.sp at every corner, printing phase and gain margin
+   * - R4
+     - The loop gain crosses 0 dB more than once, and a script that reads only the first crossing
+       passes a ringing loop.
+     - serious
+     - tools/loop_gain.py reports the smallest margin over every crossing of every cut, and the
+       gain margin.
+     - tests/test_loop_gain.py: a complex pole pair with an LHP zero and three crossings, the worst
+       last and the worst first, and two cuts in both orders
+   * - R5
+     - The divider's source resistance and the FB capacitance make a pole near the unity-gain
+       frequency, and a large mirror adds a doublet.
+     - serious
+     - cap_cmim across the divider's upper half matched to the FB capacitance. Mirror devices small
+       enough for a doublet above 300 MHz (640 MHz at tt).
+     - benches/loop.sp; benches/offset.sp; benches/blocks/divider_block.sp (FB flatness)
+   * - R6
+     - At ff_hot G = Vgs2 rises toward the VREF-side PMOS's edge while the stack below G needs
+       two saturation voltages.
+     - blocking
+     - G is a two-sided window. M2, the mirror and the cascode bias are sized to centre it.
+     - benches/op.sp prints every stage-1 and tail Vds - Vds,sat at every corner
+   * - R7
+     - A lasting 50 mV offset between VSS and VSSQ moves the stage-1 stack from one side of the G
+       window to the other.
+     - serious
+     - 50 mV of margin is required with VSS at -50, 0 and +50 mV from VSSQ.
+     - benches/op.sp at both offsets; benches/gnd_step.sp prints the margins after each step
+   * - R8
+     - At ss_cold the reference falls to 0.6x and M2 starves, losing gain.
+     - serious
+     - The stage-2 load is 69 mirror units (690 uA at tt).
+     - benches/op.sp prints the M2 current at every corner
+   * - R9
+     - A stack of diodes for NCAS compounds the body effect and doubles the VSS step peak.
+     - serious
+     - NCAS comes from one diode-connected NMOS returning to VSSQ.
+     - benches/gnd_ac.sp prints VSS to X and VSS to NCAS; benches/gnd_step.sp; fault
+       ``ncas_to_vss``
+   * - R10
+     - The model's ground path misses the cascode's gds and the NCAS body term.
+     - serious
+     - The model will carry gmb and gds of the cascode, the NCAS body term and both mirror sides.
+     - not built yet: the model bench and its row are listed in signoff/pending
+   * - R11
+     - VREF fed through 1 kOhm and 10 pF takes half the settling budget by itself.
+     - minor
+     - VREF is fed through 1 kOhm into the pin's own capacitance.
+     - benches/settle.sp
+   * - S1
+     - Injection between VOUT and VSENSE opens only the divider loop. The inner loop VOUT, Cc, X,
+       cascode, G, M2 stays closed and can ring while the measured margin is large. Held: at tt
+       the first cut gave 70 degrees at the VSENSE cut and 38 degrees at the G cut.
+     - blocking
+     - The loop testbench also injects at G, where both loops are cut, and phase_margin_deg is the
+       smaller margin of both cuts. A 1 pF capacitor in series with 1.5 kOhm from G to VSS damps
+       the inner loop (65 and 73 degrees at tt).
+     - benches/loop.sp; tests/test_loop_gain.py (two cuts in both orders)
+   * - S2
+     - Rows that the specification states on the extracted layout can be met on the schematic in
+       a configuration of kind models and then taken off the pending list. Held: beico.toml
+       judges the schematic and reports those rows as met.
+     - serious
+     - The rows stay in signoff/pending (key ``extracted_rows``) until a configuration simulates
+       the whole buffer with the extracted core at the locked limits. Schematic runs keep the wire
+       loads.
+     - signoff/pending
+   * - S3
+     - The AC analyses solve their own operating point, which can be the reference's zero-current
+       state even where the transient was alive, and a dead buffer passes the ground row.
+     - serious
+     - gnd_ac and loop keep the operating point of every AC run and check VOUT, the reference
+       current and the M2 current in it before any figure is printed.
+     - benches/gnd_ac.sp and benches/loop.sp; fault ``startup_miswired_rejection``
+   * - S4
+     - The cascodes' gate-to-body capacitance pulls NCAS with a fast VSS edge, X follows NCAS and
+       VOUT follows X through the inner loop. The first cut gave a 34 mV step peak at tt.
+     - serious
+     - 2 pF from NCAS to VSSQ (10 mV at tt).
+     - benches/gnd_step.sp
