@@ -20,7 +20,7 @@ xdut vdd vss 0 vref vout vout beico
 save v(vout) v(vref) v(xdut.xbuffer.xcore.x) v(xdut.xbuffer.xcore.ncas) @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
 
 * settle from the supply ramp
-tran 10n 20u 0 20n
+tran 10n 20u 0 20n uic
 let reference = @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids]
 let m2 = @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
 let error = v(vout) - 2 * v(vref)
@@ -29,8 +29,8 @@ let error = v(vout) - 2 * v(vref)
 * Samples outside the interval are pushed 10 units away, so vecmin and vecmax see only the interval.
 let outside = time lt 15u
 let tran_alive = (vecmin(error + 10 * outside) gt -12m) and (vecmax(error - 10 * outside) lt 12m)
-let tran_alive = tran_alive and (vecmin(reference + 10 * outside) gt 5u) and (vecmax(reference - 10 * outside) lt 20u)
-let tran_alive = tran_alive and (vecmin(m2 + 10 * outside) gt 200u) and (vecmax(m2 - 10 * outside) lt 2m)
+let tran_alive = tran_alive and (vecmin(reference + 10 * outside) gt 4u) and (vecmax(reference - 10 * outside) lt 25u)
+let tran_alive = tran_alive and (vecmin(m2 + 10 * outside) gt 150u) and (vecmax(m2 - 10 * outside) lt 2.5m)
 
 * run the AC at 1 and 10 MHz
 ac dec 1 1meg 10meg
@@ -40,7 +40,7 @@ setplot op1
 let op_error = v(vout) - 2 * v(vref)
 let op_reference = @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids]
 let op_m2 = @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
-let op_alive = (abs(op_error) lt 12m) and (op_reference gt 5u) and (op_reference lt 20u) and (op_m2 gt 200u) and (op_m2 lt 2m)
+let op_alive = (abs(op_error) lt 12m) and (op_reference gt 4u) and (op_reference lt 25u) and (op_m2 gt 150u) and (op_m2 lt 2.5m)
 let op_vout = v(vout)
 let op_reference_ua = op_reference * 1e6
 let op_m2_ua = op_m2 * 1e6

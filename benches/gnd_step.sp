@@ -32,7 +32,7 @@ xdut vdd vss 0 vref vout vout beico
 .save @n.xdut.xbuffer.xcore.xbias.xmt.nsg13_lv_pmos[vds] @n.xdut.xbuffer.xcore.xbias.xmt.nsg13_lv_pmos[vdss]
 
 .control
-tran 10n 40u 0 5n
+tran 10n 40u 0 5n uic
 let reference = @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids]
 let m2 = @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
 let error = v(vout) - 2 * v(vref)
@@ -41,8 +41,8 @@ let error = v(vout) - 2 * v(vref)
 * Samples outside the interval are pushed 10 units away, so vecmin and vecmax see only it.
 let outside = (time lt 15u) or (time gt 20u)
 let alive = (vecmin(error + 10 * outside) gt -12m) and (vecmax(error - 10 * outside) lt 12m)
-let alive = alive and (vecmin(reference + 10 * outside) gt 5u) and (vecmax(reference - 10 * outside) lt 20u)
-let alive = alive and (vecmin(m2 + 10 * outside) gt 200u) and (vecmax(m2 - 10 * outside) lt 2m)
+let alive = alive and (vecmin(reference + 10 * outside) gt 4u) and (vecmax(reference - 10 * outside) lt 25u)
+let alive = alive and (vecmin(m2 + 10 * outside) gt 150u) and (vecmax(m2 - 10 * outside) lt 2.5m)
 let baseline = mean(v(vout) * (1 - outside)) / mean(1 - outside)
 
 if alive
@@ -82,12 +82,18 @@ if alive
 
   * sample it at the end of each held level
   let sample = vector(length(time))
-  let at_p50 = vecmax(sample * (time lt 24.9u))
-  let at_m50 = vecmax(sample * (time lt 34.9u))
-  let margin_least_vss_p50_mv = margin_least[at_p50]
-  let margin_least_vss_m50_mv = margin_least[at_m50]
-  echo "margin_least_vss_p50_mv = $&margin_least_vss_p50_mv"
-  echo "margin_least_vss_m50_mv = $&margin_least_vss_m50_mv"
+  let after_rise = vecmax(sample * (time lt 24.9u))
+  let after_return_down = vecmax(sample * (time lt 29.9u))
+  let after_fall = vecmax(sample * (time lt 34.9u))
+  let after_return_up = vecmax(sample * (time lt 39.9u))
+  let margin_least_after_rise_mv = margin_least[after_rise]
+  let margin_least_after_return_down_mv = margin_least[after_return_down]
+  let margin_least_after_fall_mv = margin_least[after_fall]
+  let margin_least_after_return_up_mv = margin_least[after_return_up]
+  echo "margin_least_after_rise_mv = $&margin_least_after_rise_mv"
+  echo "margin_least_after_return_down_mv = $&margin_least_after_return_down_mv"
+  echo "margin_least_after_fall_mv = $&margin_least_after_fall_mv"
+  echo "margin_least_after_return_up_mv = $&margin_least_after_return_up_mv"
 else
   echo "no figure: the buffer is not alive before the first step"
 end

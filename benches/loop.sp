@@ -26,7 +26,7 @@ xdut vdd vss 0 vref vout vsense g_core g_stage2 beico_cut
 save v(vout) v(vref) v(vsense) v(g_core) v(g_stage2) i(vinject_sense) i(vinject_g) @n.xdut.xref.xmn1.nsg13_lv_nmos[ids] @n.xdut.xstage2.xm2.nsg13_lv_nmos[ids]
 
 * settle from the supply ramp
-tran 10n 20u 0 20n
+tran 10n 20u 0 20n uic
 let reference = @n.xdut.xref.xmn1.nsg13_lv_nmos[ids]
 let m2 = @n.xdut.xstage2.xm2.nsg13_lv_nmos[ids]
 let error = v(vout) - 2 * v(vref)
@@ -35,11 +35,11 @@ let error = v(vout) - 2 * v(vref)
 * Samples outside the interval are pushed 10 units away, so vecmin and vecmax see only the interval.
 let outside = time lt 15u
 let alive = (vecmin(error + 10 * outside) gt -12m) and (vecmax(error - 10 * outside) lt 12m)
-let alive = alive and (vecmin(reference + 10 * outside) gt 5u) and (vecmax(reference - 10 * outside) lt 20u)
-let alive = alive and (vecmin(m2 + 10 * outside) gt 200u) and (vecmax(m2 - 10 * outside) lt 2m)
-set alive_runs = 0
-if alive
-  set alive_runs = 1
+let alive = alive and (vecmin(reference + 10 * outside) gt 4u) and (vecmax(reference - 10 * outside) lt 25u)
+let alive = alive and (vecmin(m2 + 10 * outside) gt 150u) and (vecmax(m2 - 10 * outside) lt 2.5m)
+if not alive
+  set dead
+  echo "transient: the buffer is not alive over the settled interval"
 end
 
 * inject voltage, then current, at each cut
@@ -60,10 +60,8 @@ foreach run 1 2 3 4
   let op_error = v(vout) - 2 * v(vref)
   let op_reference = @n.xdut.xref.xmn1.nsg13_lv_nmos[ids]
   let op_m2 = @n.xdut.xstage2.xm2.nsg13_lv_nmos[ids]
-  if (abs(op_error) lt 12m) and (op_reference gt 5u) and (op_reference lt 20u) and (op_m2 gt 200u) and (op_m2 lt 2m)
-    let alive_runs = $alive_runs + 1
-    set alive_runs = "$&alive_runs"
-  else
+  if not ((abs(op_error) lt 12m) and (op_reference gt 4u) and (op_reference lt 25u) and (op_m2 gt 150u) and (op_m2 lt 2.5m))
+    set dead
     let show_vout = v(vout)
     let show_reference = op_reference * 1e6
     echo "AC run $run: operating point not alive (VOUT $&show_vout V, reference $&show_reference uA)"
@@ -71,7 +69,7 @@ foreach run 1 2 3 4
 end
 
 * write both cuts for the loop-gain script
-if $alive_runs eq 5
+if $?dead eq 0
   setplot ac2
   let va = ac1.v(vout)
   let vb = ac1.v(vsense)

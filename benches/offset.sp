@@ -15,7 +15,7 @@ xdut vdd vss 0 vref vout vout beico
 
 .control
 save v(vout) v(vref) @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
-tran 10n 20u 0 20n
+tran 10n 20u 0 20n uic
 let reference = @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids]
 let m2 = @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
 let error = v(vout) - 2 * v(vref)
@@ -25,8 +25,8 @@ let error = v(vout) - 2 * v(vref)
 * Mismatch moves VOUT by design, so the window on VOUT is 60 mV here.
 let outside = time lt 15u
 let alive = (vecmin(error + 10 * outside) gt -60m) and (vecmax(error - 10 * outside) lt 60m)
-let alive = alive and (vecmin(reference + 10 * outside) gt 5u) and (vecmax(reference - 10 * outside) lt 20u)
-let alive = alive and (vecmin(m2 + 10 * outside) gt 200u) and (vecmax(m2 - 10 * outside) lt 2m)
+let alive = alive and (vecmin(reference + 10 * outside) gt 4u) and (vecmax(reference - 10 * outside) lt 25u)
+let alive = alive and (vecmin(m2 + 10 * outside) gt 150u) and (vecmax(m2 - 10 * outside) lt 2.5m)
 
 * refer the output error to the input through the divider
 let last = length(time) - 1

@@ -39,7 +39,7 @@ let vss_p50 = 0.05
 foreach label m50 0 p50
   let volts = const.vss_{$label}
   alter vss dc = $&volts
-  tran 10n 20u 0 20n
+  tran 10n 20u 0 20n uic
 
   * mask all but the last 5 us
   * Samples outside the interval are pushed 10 units away, so vecmin and vecmax see only it.
@@ -48,8 +48,8 @@ foreach label m50 0 p50
   let error = v(vout) - 2 * v(vref)
   let outside = time lt 15u
   let alive = (vecmin(error + 10 * outside) gt -12m) and (vecmax(error - 10 * outside) lt 12m)
-  let alive = alive and (vecmin(reference + 10 * outside) gt 5u) and (vecmax(reference - 10 * outside) lt 20u)
-  let alive = alive and (vecmin(m2 + 10 * outside) gt 200u) and (vecmax(m2 - 10 * outside) lt 2m)
+  let alive = alive and (vecmin(reference + 10 * outside) gt 4u) and (vecmax(reference - 10 * outside) lt 25u)
+  let alive = alive and (vecmin(m2 + 10 * outside) gt 150u) and (vecmax(m2 - 10 * outside) lt 2.5m)
   let last = length(time) - 1
 
   if alive

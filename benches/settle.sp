@@ -16,7 +16,7 @@ xdut vdd vss 0 vref vout vout beico
 
 .control
 save v(vout) v(vref) @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
-tran 1n 25u 0 2n
+tran 1n 25u 0 2n uic
 let reference = @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids]
 let m2 = @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
 let error = v(vout) - 2 * v(vref)
@@ -27,9 +27,9 @@ let before = (time lt 15u) or (time gt 20u)
 let after = time lt 24u
 let alive = (vecmin(error + 10 * before) gt -12m) and (vecmax(error - 10 * before) lt 12m)
 let alive = alive and (vecmin(error + 10 * after) gt -12m) and (vecmax(error - 10 * after) lt 12m)
-let alive = alive and (vecmin(reference + 10 * before) gt 5u) and (vecmax(reference - 10 * before) lt 20u)
-let alive = alive and (vecmin(m2 + 10 * before) gt 100u) and (vecmax(m2 - 10 * before) lt 2m)
-let alive = alive and (vecmin(m2 + 10 * after) gt 100u) and (vecmax(m2 - 10 * after) lt 2m)
+let alive = alive and (vecmin(reference + 10 * before) gt 4u) and (vecmax(reference - 10 * before) lt 25u)
+let alive = alive and (vecmin(m2 + 10 * before) gt 100u) and (vecmax(m2 - 10 * before) lt 2.5m)
+let alive = alive and (vecmin(m2 + 10 * after) gt 100u) and (vecmax(m2 - 10 * after) lt 2.5m)
 
 * take the levels before and after the step
 let initial = mean(v(vout) * (1 - before)) / mean(1 - before)

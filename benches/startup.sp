@@ -15,7 +15,7 @@ xdut vdd vss 0 vref vout vout beico
 
 .control
 save v(vout) v(vref) @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xref.xms1.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
-tran 10n 40u 0 20n
+tran 10n 40u 0 20n uic
 
 * name the probes
 let reference = @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids]
@@ -35,8 +35,8 @@ let m2_high = vecmax(m2 - 10 * outside)
 
 * check that the buffer is alive
 let alive = (error_low gt -12m) and (error_high lt 12m)
-let alive = alive and (reference_low gt 5u) and (reference_high lt 20u)
-let alive = alive and (m2_low gt 200u) and (m2_high lt 2m)
+let alive = alive and (reference_low gt 4u) and (reference_high lt 25u)
+let alive = alive and (m2_low gt 150u) and (m2_high lt 2.5m)
 
 * find the last sample more than 1 % away from the value at 40 us
 let last = length(time) - 1

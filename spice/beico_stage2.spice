@@ -3,12 +3,12 @@
 .subckt beico_stage2 VDD VSS PB G VOUT
 
 * common-source device
-* 540 uA at tt, gm/Id 12 (gm2 6.3 mS); W and L put G at 0.42 V at ff_hot, mid-window
-xm2 VOUT G VSS VSS sg13_lv_nmos w=50u l=0.25u ng=10 as=11.0p ad=9.5p ps=64.4u pd=53.8u
+* 540 uA at tt, gm/Id 10 (gm2 5.3 mS); W and L put G at 0.47 V at ff_hot, mid-window
+xm2 VOUT G VSS VSS sg13_lv_nmos w=40u l=0.35u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * current-source load
 * 69 PB units (690 uA at tt), so M2 keeps 250 uA at ss_cold beside the load and divider
-xm3 VOUT PB VDD VDD sg13_lv_pmos w=276u l=1u ng=69 as=53.04p ad=53.04p ps=306.52u pd=306.52u
+xm3 VOUT PB VDD VDD sg13_lv_pmos w=1104u l=1u ng=69 as=212.16p ad=212.16p ps=1146.52u pd=1146.52u
 
 * gate damping network
 * 1 pF in series with 1.5 kOhm from G to VSS. The capacitor lowers the inner loop's crossover below
