@@ -48,3 +48,58 @@ was 22 dB. The cascodes' gate-to-body capacitance, about 0.2 pF, dragged NCAS al
 the diode's 85 uS could not hold it, X followed NCAS, and VOUT followed X through the inner loop. A
 2 pF capacitor from NCAS to VSSQ holds NCAS above the diode's pole and brings the peak to 10 mV.
 Runs: benches/gnd_step.sp at tt, with an ideal 20 pF capacitor on NCAS first to confirm the path.
+
+ff_hot stack squeezed below G
+-----------------------------
+With the first sizes every row passed at tt, but at ff_hot the output-side stack went into triode:
+G = Vgs2 was 0.42 V, X 0.31 V, the lower mirror device needed 0.33 V (8 um by 1.2 um, strong
+inversion with a threshold of only 0.12 V) and the cascode 0.17 V. Loop gain fell to 43.7 dB,
+ground rejection to 28.2 dB and the step peak rose to 21.3 mV, all three missing their rows. The
+lower devices became 5 um by 0.5 um in 1 um fingers, whose higher threshold clears the cascode with
+a lower Vds,sat, the cascodes doubled to 240 um, the NCAS diode became 1.2 um by 0.13 um, M2 became
+40 um by 0.35 um to put G at 0.47 V at ff_hot, and the pair's n-well went back to VDD, whose body
+effect lifts TAIL and keeps G and D clear of the pair. Every row now passes at every corner
+(ff_hot: 46.0 dB, 48.9 dB, 12.6 mV). Runs: benches/op.sp, loop.sp, gnd_ac.sp and gnd_step.sp at
+ff_hot, then ``signoff run signoff/beico.toml``.
+
+Tail headroom at ss_hot
+-----------------------
+With the 4 um by 1 um mirror unit, the tail PMOS had a Vds,sat of 0.28 V at ss_hot against 0.27 V
+of Vsd at 1.08 V. The mirror unit became 16 um by 1 um in every block, which lowers the Vds,sat of
+every copy of the reference current (0.19 V for the tail at ss_hot). The wider unit raised the
+reference by 7 to 8 %, and one ff_hot mismatch sample left the reference window, so the reference
+resistor grew from 18.45 um to 19.5 um (10.05 uA at tt, 17.6 uA at ff_hot). Runs: benches/op.sp at
+ss_hot, benches/startup.sp and benches/offset.sp at ff_hot.
+
+Pair size against the divider's speed-up capacitor
+--------------------------------------------------
+A pair of 24 um by 1 um units dropped the margin at the VSENSE cut from 62 to 45 degrees at tt,
+because the FB gate load no longer matched the divider's speed-up capacitor. Units of 12 um by
+0.7 um keep the FB load matched (64 degrees). Run: benches/loop.sp at tt.
+
+Offset against headroom
+-----------------------
+Lower mirror devices at minimum length gave the threshold needed for headroom but an offset sigma
+of 8.2 mV at tt. 5 um by 0.5 um gives 2.47 mV, inside the 3 mV row but above the plan's 1.8 mV
+budget, and 4 um by 0.8 um (1.8 mV) leaves too little Vgs - Vds,sat at ff_hot. The lower devices
+are the offset's main share, so the next step is more area at the same length. Run:
+benches/offset.sp at tt, 30 samples.
+
+Headroom with VSS moved 50 mV from VSSQ
+---------------------------------------
+The 50 mV margin with VSS at -50 and +50 mV from VSSQ is not met at ss_hot and ff_hot (least
+margins -6 and 13 mV at ss_hot, -36 and -40 mV at ff_hot). The lower device's gate sits on D, so
+the diode side's two margins add up to Vgs - Vds,sat of the lower device minus the cascode's
+Vds,sat, and D follows VSS while XD follows VSSQ, so that sum must reach 200 mV. At ff_hot it is
+0.468 - 0.290 - 0.154 V, 24 mV. The item stays open in signoff/pending. Run: benches/op.sp at
+ss_hot and ff_hot.
+
+Testbench faults
+----------------
+``meas`` prints every result as a line of the form "name = value", which the sign-off reads as a
+figure, so a dead circuit still printed figures. The testbenches take their figures from vector
+operations over masked intervals instead and echo them only after the liveness check. The first
+ground testbench asked for ``ac lin 2 1meg 10meg`` and got one point; it now uses
+``ac dec 1 1meg 10meg``. The power-up transients at ss_cold solved their time-zero operating point
+only through ngspice's transient fallback, with VDD at 0 V and VREF at 0.3 V leaving nodes
+floating; every transient now starts from zero with ``uic``, which is the power-up state anyway.

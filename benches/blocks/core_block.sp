@@ -11,7 +11,7 @@ VGND VSS 0 DC {vss_offset} AC 1
 
 * mirror gate stand-in
 IREF PB VSS {10u*iscale}
-XPB PB PB VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPB PB PB VDD VDD sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * reference through its source resistance
 VREFIN REFIN 0 0.3
@@ -19,10 +19,8 @@ RREF REFIN VREF 1k
 
 XDUT VDD VSS 0 PB VREF FB G VOUT beico_core
 
-* second stage stand-in
-* M2 at w=40u puts G near 0.54 V at tt, the PMOS load carries 69 mirror units
-XM2 VOUT G VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XML VOUT PB VDD VDD sg13_lv_pmos w=276u l=1u ng=69 as=53.04p ad=53.04p ps=306.52u pd=306.52u
+* next stage
+XS2 VDD VSS PB G VOUT beico_stage2
 
 * load and divider
 CL VOUT 0 10p
@@ -85,7 +83,7 @@ let mco_gmb = @n.xdut.xstage1.xmco.nsg13_lv_nmos[gmb]
 let mco_id = @n.xdut.xstage1.xmco.nsg13_lv_nmos[ids]
 let mco_gm_gds = mco_gm/mco_gds
 let mn_gm = @n.xdut.xstage1.xmno.nsg13_lv_nmos[gm]
-let m2_id = @n.xm2.nsg13_lv_nmos[ids]
+let m2_id = @n.xs2.xm2.nsg13_lv_nmos[ids]
 let gmc_gm1 = mco_gm/pair_gm
 
 * print in mV, mS and uA

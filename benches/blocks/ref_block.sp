@@ -8,7 +8,7 @@ xref vdd 0 pb beico_ref
 * PB load of the full buffer
 * 80 mirror units (tail 10, cascode bias 1, stage-2 load 69). The drain follows the
 * supply ramp up to 0.6 V so that the load never conducts backwards into VDD.
-xload drain pb vdd vdd sg13_lv_pmos w=320u l=1u ng=80 as=62p ad=60.8p ps=359u pd=350.4u
+xload drain pb vdd vdd sg13_lv_pmos w=1280u l=1u ng=80 as=248p ad=243.2p ps=1343u pd=1310.4u
 vheld drain 0 pwl(0 0 10u 0.6)
 
 .control

@@ -6,12 +6,12 @@ vground vss 0 0
 vquiet vssq 0 0
 
 * PB from a unit PMOS diode
-* The sink follows the reference current's expected corner spread: 0.6x slow cold, 1.25x slow hot,
-* 0.85x fast cold and 1.7x fast hot, picked by supply and temperature.
+* The sink follows the reference current's corner spread from the op testbench: 0.61x slow cold,
+* 1.14x slow hot, 0.99x fast cold and 1.75x fast hot, picked by supply and temperature.
 .param slow = {vdd < 1.1}
 .param fast = {vdd > 1.3}
-xunit pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-breference pb vss i = 10u * ({slow} ? (temper < 50 ? 0.6 : 1.25) : ({fast} ? (temper < 50 ? 0.85 : 1.7) : 1))
+xunit pb pb vdd vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+breference pb vss i = 10u * ({slow} ? (temper < 50 ? 0.61 : 1.14) : ({fast} ? (temper < 50 ? 0.99 : 1.75) : 1))
 
 * device under test
 xdut vdd vss pb g vout beico_stage2
