@@ -3,7 +3,8 @@
 .subckt beico_stage2 VDD VSS PB G VOUT
 
 * common-source device
-* 540 uA at tt, gm/Id 10 (gm2 5.3 mS); W and L put G at 0.47 V at ff_hot, mid-window
+* 540 uA at tt, gm/Id 10 (gm2 5.3 mS); W and L set G to 0.47 V at ff_hot, where the pair above
+* and the cascoded mirror below leave G the least room
 xm2 VOUT G VSS VSS sg13_lv_nmos w=40u l=0.35u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * current-source load
