@@ -50,7 +50,8 @@ requirement of the specification was eased for any of them.
        frequency, and a large mirror adds a doublet.
      - serious
      - cap_cmim across the divider's upper half matched to the FB capacitance. Mirror devices small
-       enough for a doublet above 300 MHz (640 MHz at tt).
+       enough for a doublet above 300 MHz (640 MHz at tt with the first-cut mirror; the resized
+       mirror has not been measured on its own).
      - benches/loop.sp; benches/offset.sp; benches/blocks/divider_block.sp (FB flatness)
    * - R6
      - At ff_hot G = Vgs2 rises toward the VREF-side PMOS's edge while the stack below G needs
@@ -92,7 +93,7 @@ requirement of the specification was eased for any of them.
      - blocking
      - The loop testbench also injects at G, where both loops are cut, and phase_margin_deg is the
        smaller margin of both cuts. A 1 pF capacitor in series with 1.5 kOhm from G to VSS damps
-       the inner loop (65 and 73 degrees at tt).
+       the inner loop (64.1 and 66.3 degrees at tt in ``signoff run`` on commit a845f9f).
      - benches/loop.sp; tests/test_loop_gain.py (two cuts in both orders)
    * - S2
      - Rows that the specification states on the extracted layout can be met on the schematic in
@@ -114,5 +115,5 @@ requirement of the specification was eased for any of them.
      - The cascodes' gate-to-body capacitance pulls NCAS with a fast VSS edge, X follows NCAS and
        VOUT follows X through the inner loop. The first cut gave a 34 mV step peak at tt.
      - serious
-     - 2 pF from NCAS to VSSQ (10 mV at tt).
+     - 2 pF from NCAS to VSSQ (10.7 mV at tt in ``signoff run`` on commit a845f9f).
      - benches/gnd_step.sp
