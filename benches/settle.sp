@@ -23,17 +23,17 @@ let error = v(vout) - 2 * v(vref)
 
 * mask the settled intervals before and after the step
 * Samples outside an interval are pushed 10 units away, so vecmin and vecmax see only the interval.
-let before = (time lt 15u) or (time gt 20u)
-let after = time lt 24u
-let alive = (vecmin(error + 10 * before) gt -12m) and (vecmax(error - 10 * before) lt 12m)
-let alive = alive and (vecmin(error + 10 * after) gt -12m) and (vecmax(error - 10 * after) lt 12m)
-let alive = alive and (vecmin(reference + 10 * before) gt 4u) and (vecmax(reference - 10 * before) lt 25u)
-let alive = alive and (vecmin(m2 + 10 * before) gt 100u) and (vecmax(m2 - 10 * before) lt 2.5m)
-let alive = alive and (vecmin(m2 + 10 * after) gt 100u) and (vecmax(m2 - 10 * after) lt 2.5m)
+let outside_before = (time lt 15u) or (time gt 20u)
+let outside_after = time lt 24u
+let alive = (vecmin(error + 10 * outside_before) gt -12m) and (vecmax(error - 10 * outside_before) lt 12m)
+let alive = alive and (vecmin(error + 10 * outside_after) gt -12m) and (vecmax(error - 10 * outside_after) lt 12m)
+let alive = alive and (vecmin(reference + 10 * outside_before) gt 4u) and (vecmax(reference - 10 * outside_before) lt 25u)
+let alive = alive and (vecmin(m2 + 10 * outside_before) gt 100u) and (vecmax(m2 - 10 * outside_before) lt 2.5m)
+let alive = alive and (vecmin(m2 + 10 * outside_after) gt 100u) and (vecmax(m2 - 10 * outside_after) lt 2.5m)
 
 * take the levels before and after the step
-let initial = mean(v(vout) * (1 - before)) / mean(1 - before)
-let final = mean(v(vout) * (1 - after)) / mean(1 - after)
+let initial = mean(v(vout) * (1 - outside_before)) / mean(1 - outside_before)
+let final = mean(v(vout) * (1 - outside_after)) / mean(1 - outside_after)
 let band = 0.001 * abs(final - initial)
 
 * find the last sample outside 0.1 % of the step
@@ -50,7 +50,7 @@ if alive and (last_away lt last) and (time[last_away] gt 20u)
 else
   let show_initial = initial
   let show_final = final
-  echo "no figure: the buffer is not alive or did not settle (VOUT $&show_initial V before, $&show_final V after)"
+  echo "no figure: the buffer is not alive or did not settle (VOUT $&show_initial V before, $&show_final V outside_after)"
 end
 .endc
 .end
