@@ -1,10 +1,13 @@
 * BEICO loop gain by double injection at two cuts
 .include spice/beico.spice
+.include benches/liveness.sp
 .option keepopinfo
+.param vss_dc=0
 
 * supplies, grounds and reference
+* VSS may be held off VSSQ by vss_dc.
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-vss vss 0 0
+vss vss 0 {vss_dc}
 vref_source vref_source 0 0.3
 rref vref_source vref 1k
 
@@ -31,13 +34,9 @@ let reference = @n.xdut.xref.xmn1.nsg13_lv_nmos[ids]
 let m2 = @n.xdut.xstage2.xm2.nsg13_lv_nmos[ids]
 let error = v(vout) - 2 * v(vref)
 
-* mask all but the last 5 us
-* Samples outside the interval are pushed 10 units away, so vecmin and vecmax see only the interval.
+* check the last 5 us
 let outside = time lt 15u
-let alive = (vecmin(error + 10 * outside) gt -12m) and (vecmax(error - 10 * outside) lt 12m)
-let alive = alive and (vecmin(reference + 10 * outside) gt 4u) and (vecmax(reference - 10 * outside) lt 25u)
-let alive = alive and (vecmin(m2 + 10 * outside) gt 150u) and (vecmax(m2 - 10 * outside) lt 2.5m)
-if not alive
+if not alive(error, reference, m2, outside)
   set dead
   echo "transient: the buffer is not alive over the settled interval"
 end
@@ -60,7 +59,7 @@ foreach run 1 2 3 4
   let op_error = v(vout) - 2 * v(vref)
   let op_reference = @n.xdut.xref.xmn1.nsg13_lv_nmos[ids]
   let op_m2 = @n.xdut.xstage2.xm2.nsg13_lv_nmos[ids]
-  if not ((abs(op_error) lt 12m) and (op_reference gt 4u) and (op_reference lt 25u) and (op_m2 gt 150u) and (op_m2 lt 2.5m))
+  if not alive_op(op_error, op_reference, op_m2)
     set dead
     let show_vout = v(vout)
     let show_reference = op_reference * 1e6

@@ -1,5 +1,6 @@
 * BEICO input-referred offset, one mismatch sample
 .include spice/beico.spice
+.include benches/liveness.sp
 
 * supplies, grounds and reference
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -20,17 +21,12 @@ let reference = @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids]
 let m2 = @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
 let error = v(vout) - 2 * v(vref)
 
-* mask all but the last 5 us
-* Samples outside the interval are pushed 10 units away, so vecmin and vecmax see only the interval.
-* Mismatch moves VOUT by design, so the window on VOUT is 60 mV here.
+* check the last 5 us
 let outside = time lt 15u
-let alive = (vecmin(error + 10 * outside) gt -60m) and (vecmax(error - 10 * outside) lt 60m)
-let alive = alive and (vecmin(reference + 10 * outside) gt 4u) and (vecmax(reference - 10 * outside) lt 25u)
-let alive = alive and (vecmin(m2 + 10 * outside) gt 150u) and (vecmax(m2 - 10 * outside) lt 2.5m)
 
 * refer the output error to the input through the divider
 let last = length(time) - 1
-if alive
+if alive_mismatch(error, reference, m2, outside)
   let offset_mv = error[last] / 2 * 1e3
   echo "offset_mv = $&offset_mv"
 else

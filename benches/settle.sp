@@ -1,5 +1,6 @@
 * BEICO settling of a 200 mV output step
 .include spice/beico.spice
+.include benches/liveness.sp
 
 * supplies, grounds and reference
 * VREF steps from 0.3 to 0.4 V with a 200 ps edge, through 1 kOhm into the pin's own capacitance.
@@ -21,15 +22,11 @@ let reference = @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids]
 let m2 = @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
 let error = v(vout) - 2 * v(vref)
 
-* mask the settled intervals before and after the step
-* Samples outside an interval are pushed 10 units away, so vecmin and vecmax see only the interval.
+* check the settled intervals before and after the step
 let outside_before = (time lt 15u) or (time gt 20u)
 let outside_after = time lt 24u
-let alive = (vecmin(error + 10 * outside_before) gt -12m) and (vecmax(error - 10 * outside_before) lt 12m)
-let alive = alive and (vecmin(error + 10 * outside_after) gt -12m) and (vecmax(error - 10 * outside_after) lt 12m)
-let alive = alive and (vecmin(reference + 10 * outside_before) gt 4u) and (vecmax(reference - 10 * outside_before) lt 25u)
-let alive = alive and (vecmin(m2 + 10 * outside_before) gt 100u) and (vecmax(m2 - 10 * outside_before) lt 2.5m)
-let alive = alive and (vecmin(m2 + 10 * outside_after) gt 100u) and (vecmax(m2 - 10 * outside_after) lt 2.5m)
+let alive_before = alive(error, reference, m2, outside_before)
+let alive_after = alive_high(error, reference, m2, outside_after)
 
 * take the levels before and after the step
 let initial = mean(v(vout) * (1 - outside_before)) / mean(1 - outside_before)
@@ -42,7 +39,7 @@ let sample = vector(length(time))
 let last_away = vecmax(away * sample)
 let last = length(time) - 1
 
-if alive and (last_away lt last) and (time[last_away] gt 20u)
+if alive_before and alive_after and (last_away lt last) and (time[last_away] gt 20u)
   let settle_ns = (time[last_away + 1] - 20u) * 1e9
   let step_mv = (final - initial) * 1e3
   echo "settle_ns = $&settle_ns"

@@ -1,5 +1,6 @@
 * BEICO start-up on a 10 us supply ramp
 .include spice/beico.spice
+.include benches/liveness.sp
 
 * supplies, grounds and reference
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -23,20 +24,8 @@ let start_leg = @n.xdut.xbuffer.xref.xms1.nsg13_lv_pmos[ids]
 let m2 = @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
 let error = v(vout) - 2 * v(vref)
 
-* mask the last 5 us as the settled interval
-* Samples outside it are pushed 10 units away, so vecmin and vecmax see only the interval.
+* check the last 5 us
 let outside = time lt 35u
-let error_low = vecmin(error + 10 * outside)
-let error_high = vecmax(error - 10 * outside)
-let reference_low = vecmin(reference + 10 * outside)
-let reference_high = vecmax(reference - 10 * outside)
-let m2_low = vecmin(m2 + 10 * outside)
-let m2_high = vecmax(m2 - 10 * outside)
-
-* check that the buffer is alive
-let alive = (error_low gt -12m) and (error_high lt 12m)
-let alive = alive and (reference_low gt 4u) and (reference_high lt 25u)
-let alive = alive and (m2_low gt 150u) and (m2_high lt 2.5m)
 
 * find the last sample more than 1 % away from the value at 40 us
 let last = length(time) - 1
@@ -45,7 +34,7 @@ let away = abs(v(vout) - final) gt 0.01 * final
 let sample = vector(length(time))
 let last_away = vecmax(away * sample)
 
-if alive and (last_away lt last)
+if alive(error, reference, m2, outside) and (last_away lt last)
   let settle_us = time[last_away + 1] * 1e6
   let ref_ua = reference[last] * 1e6
   let startup_ua = start_leg[last] * 1e6

@@ -14,12 +14,7 @@ xdivider VSENSE FB VSSQ VSS beico_divider
 * run. PB runs from the reference to the core and along the second stage's load row.
 xwire_ref_pb PB VSS cparasitic c=25f
 
-* wire loads, beico_core
-xwire_core_pb PB VSS cparasitic c=5f
-xwire_core_vref VREF VSS cparasitic c=8f
-xwire_core_fb FB VSS cparasitic c=5f
-xwire_core_g G_CORE VSS cparasitic c=6f
-xwire_core_vout VOUT VSS cparasitic c=6f
+* beico_core is drawn, and its wires come with its extracted netlist.
 
 * wire loads, beico_stage2
 xwire_stage2_g G_STAGE2 VSS cparasitic c=6f

@@ -13,8 +13,9 @@ XMF NCAS PB VDD VDD sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=
 * quiet ground. It must stay one device: its body term cancels most of the
 * cascode's own, where a stack of diodes would add them up. Its short channel
 * holds X between 0.25 and 0.31 V from cold to hot, where a long diode rises 100 mV.
-* minimum length for its higher threshold, NCAS 0.53 V at 10 uA
-XMB NCAS NCAS VSSQ VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* minimum length for its higher threshold; 1 um wide puts X where the lower output
+* device and its cascode share the stack's little room at ff_hot about equally
+XMB NCAS NCAS VSSQ VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cascode gate decoupling
 * The cascodes' gate-to-body capacitance drags NCAS with a fast VSS edge, and X and VOUT follow it.

@@ -16,8 +16,8 @@ xtop4 top3 FB VSS rppd w=2u l=19.1u b=0
 xdummy2 VSS VSS VSS rppd w=2u l=19.1u b=0
 
 * FB pole cancellation
-* Sized so that R_top C_top equals R_bottom C_FB with 0.15 pF of input gates on FB. The bottom
+* Sized so that R_top C_top equals R_bottom C_FB with about 0.2 pF of input gates on FB. The bottom
 * plate goes to VSENSE, a low-impedance node, to keep its substrate parasitic off FB.
-xspeedup FB VSENSE cap_cmim w=10.6u l=10.6u
+xspeedup FB VSENSE cap_cmim w=12.6u l=12.6u
 
 .ends beico_divider

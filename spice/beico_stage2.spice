@@ -2,10 +2,25 @@
 
 .subckt beico_stage2 VDD VSS PB G VOUT
 
-* common-source device
-* 540 uA at tt, gm/Id 10 (gm2 5.3 mS); W and L set G to 0.47 V at ff_hot, where the pair above
-* and the cascoded mirror below leave G the least room
-xm2 VOUT G VSS VSS sg13_lv_nmos w=40u l=0.35u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* common-source device and its cascode
+* M2's own gds was the main path from VSS to VOUT at 1 MHz and capped the loop gain. The cascode
+* takes it off the output and adds about 4 dB of loop gain.
+* 540 uA at tt. The short channel has the higher threshold here and holds G up at ff_hot, where a
+* lower G cost ground rejection with VSS 50 mV above VSSQ; the width brings G down at sf 1.08 V
+* 125 C, where the pair needs Vsd. Four 4 um fingers.
+xm2 S2 G VSS VSS sg13_lv_nmos w=56u l=0.18u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u
+* cascode, wider than M2 so that its Vgs leaves M2 its Vds,sat from NC2
+xm2c VOUT NC2 S2 VSS sg13_lv_nmos w=80u l=0.18u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+
+* cascode gate bias
+* One PB unit (10 uA) into a self-biased stack: xmbb, narrow, sits in triode under xmbt, so NC2 is
+* one Vgs plus a small Vds above VSS, which keeps M2 just in saturation at every corner. Both devices
+* and the capacitor return to VSS, so NC2 follows M2's source ground.
+xm4 NC2 PB VDD VDD sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmbt NC2 NC2 NB VSS sg13_lv_nmos w=1u l=0.18u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbb NB NC2 VSS VSS sg13_lv_nmos w=0.2u l=0.18u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* about 0.9 pF, holds NC2 to VSS against the cascode's gate-to-drain coupling from VOUT
+xcd NC2 VSS cap_cmim w=25u l=25u
 
 * current-source load
 * 69 PB units (690 uA at tt), so M2 keeps 250 uA at ss_cold beside the load and divider
