@@ -22,7 +22,9 @@ X drifting over temperature
 ---------------------------
 A long NCAS diode (1 um by 2 um) let X rise from 0.24 V cold to 0.37 V hot, and the cascodes went
 into triode at ff_hot. The diode's Vgs rises with temperature where the cascode's falls. A
-short-channel diode (0.5 um by 0.3 um) holds X between 0.22 and 0.31 V. Run:
+short-channel diode (0.5 um by 0.3 um) held X between 0.22 and 0.31 V. The diode is now 1 um by
+0.13 um (see "M2's width against rejection with VSS held above VSSQ"), and X runs from 0.25 V
+(ff_cold) to 0.31 V (ss_hot) with equal grounds. Run:
 benches/blocks/core_block.sp at ss_cold and ff_hot.
 
 Tail squeezed at 1.08 V
@@ -103,3 +105,88 @@ ground testbench asked for ``ac lin 2 1meg 10meg`` and got one point; it now use
 ``ac dec 1 1meg 10meg``. The power-up transients at ss_cold solved their time-zero operating point
 only through ngspice's transient fallback, with VDD at 0 V and VREF at 0.3 V leaving nodes
 floating; every transient now starts from zero with ``uic``, which is the power-up state anyway.
+
+Second round: crossings, grounds held apart, offset and the drawn core
+----------------------------------------------------------------------
+The notes below come from ``signoff sim`` runs of copies of the tree with the sizes named, on the
+schematic core, on 2026-12-25; the copies were not kept. Figures of the final circuit are from
+``signoff run`` on commit e179f25 with the extracted core.
+
+Loop gain at 1.08 V and 125 C
+-----------------------------
+The first circuit gave 43.4 dB (sf), 44.2 dB (ss with bcs passives) and 44.9 dB (ff) at 1.08 V and
+125 C, and 40.3 dB at sf with VSS 50 mV above VSSQ. The headroom bench put two causes in view: the
+output-side pair units' gds at G (22 uS at sf with VSS held +50 mV, against 2 uS from the cascoded
+mirror), and M2's own gds at VOUT, which also carried most of the 1 MHz path from VSS to VOUT. A
+cascode on M2 (80 um by 0.18 um, its gate biased from one PB unit into a stack that returns to VSS)
+gave about 3 dB at every corner (tt 50.4 to 53.4 dB). Pair units of 1 um instead of 0.7 um halve
+their gds and raise TAIL; the divider's speed-up capacitor grew from 10.6 to 12.6 um to match the
+larger FB gate load. M2 at 56 um by 0.18 um brings G down for the pair at sf. Final: 50.7 dB at
+sf_hot_low, 46.2 dB there with VSS held +50 mV (signoff run signoff/crossings.toml).
+
+M2's width against rejection with VSS held above VSSQ
+-----------------------------------------------------
+A wider M2 lowers G and buys gain at sf, but with VSS 50 mV above VSSQ at ff_hot the 1 MHz
+rejection fell with it: 43.3 dB at 50 um, 39.2 dB at 56 um, 34.9 dB at 64 um, under the 36 dB row.
+At ff_hot the output stack below G has only about 10 mV to share between the lower device and its
+cascode, and with VSS raised the lower device leaves saturation. A narrower NCAS diode raises X
+for the lower device: 1 um (from 1.2 um) with M2 at 56 um gives 43.4 dB at ff_hot with VSS held
++50 mV and leaves the output cascode and the lower device about equally short at ff_hot (-9 and
++17 mV of Vds - Vds,sat with equal grounds). 0.85 um gave 47.0 dB but put the cascode 24 mV into
+triode. Runs: gnd_ac at ff_hot with vss_dc=0.05, loop at sf_hot_low with vss_dc=0.05, headroom at
+ff_hot.
+
+Step peak growing with the mirror and M2
+----------------------------------------
+Lower mirror devices of 8 um by 0.8 um with M2 at 60 um by 0.35 um raised the VSS step peak at
+ff_hot from 11.8 to 14.2 mV and took phase margin to 53.6 deg; a larger Cc restored the margin but
+raised the peak to 15.1 mV (Cc 29 um) and 16.0 mV (31 um). M2 at 0.18 um gave the margin back. The
+step fell from 14.3 to 10.2 mV when the mirror cascodes went from 240 um by 1 um to 160 um by
+0.6 um, which cuts the gate-to-body capacitance that drags NCAS and X with the edge (X peak 21.5
+to 17.8 mV). A 2.9 pF NCAS capacitor instead of 2 pF gave 12.9 mV, at 1200 um2 more area. Final:
+12.3 mV at ff_hot on the extracted core. Runs: gnd_step at ff_hot.
+
+Offset over 300 samples
+-----------------------
+Attempts, each 300 samples with the other sizes of its round: lower mirror devices of 5 um by
+0.5 um gave 2.72 mV at tt and 2.83 mV at ff_cold (first circuit); 8 um by 0.8 um with 0.7 um pair
+units gave 1.52 and 1.92 mV, but that circuit missed the phase margin and step at ff_hot (above);
+8 um by 0.8 um with 1 um pair units gives 2.05 and 2.17 mV on the schematic core (2.19 and 2.32 mV with the extracted core, doc/offset300.rst), and 10 um by
+0.8 um 2.00 mV at tt. The 1 um pair units lower gm1, which refers more of the mirror's mismatch to
+the input. Longer lower devices would have a lower threshold (the kit's NMOS threshold rises at
+short channels), and D would sink onto the diode-side cascode at ff_hot. The 3 mV row over 30
+samples is met at every corner; the plan's 1.8 mV budget stays pending (``offset_budget``), with
+the figures of the final circuit in doc/offset300.rst.
+
+Headroom at ff_hot
+------------------
+The plan's 50 mV of Vds - Vds,sat is not reached at ss_hot and ff_hot. The lower NMOS devices have
+a threshold of 0.1 to 0.17 V at ff_hot, so the diode side's sum Vgs - Vds,sat of the lower device
+minus the cascode's Vds,sat is about 25 mV, and the output side has about 10 mV to share below G.
+A lower G for the pair and a higher G for the stack pull the other way (above). Every row that the
+margins serve is met; the least margins are in signoff/pending (``headroom_margins``). Run:
+``signoff sim benches/crossings.toml headroom --schematic`` at the five corners on commit e179f25.
+
+Testbench and configuration faults
+----------------------------------
+gnd_step chose the net to probe with ``if $net eq vout``, which ngspice evaluates as an expression
+of vectors, so "vector x is not available" voided every run once the X and NCAS peaks were added.
+Each net's waveform is now taken into a vector of its own name before the loop. Run: gnd_step at
+the five corners.
+
+With beico_core drawn, the fault ``ncas_to_vss`` patched only the schematic, the simulated core
+came from the unchanged layout and the fault was not caught. The fault now rebuilds the layout
+(``build = "make layout"``), whose script takes its connections from the netlist; the script draws
+the NCAS diode's source to whichever net the netlist gives it. Run: ``signoff run
+signoff/beico.toml --only faults``.
+
+signoff/beico_core.toml with the area row alone ended SIGNOFF FAIL ("no binding row is measured by
+a bench"). The core now has a bench of its own, core_gain, which feeds it from beico_ref,
+beico_divider and beico_stage2 and holds the first-stage gain to the project's budget of 25 dB
+(28.7 dB at worst, ff_cold). Run: ``signoff run signoff/beico_core.toml``.
+
+Extracted capacitance of the drawn core
+---------------------------------------
+Wire capacitance in the extracted netlist of beico_core (signoff run signoff/beico.toml on commit
+e179f25, parasitics "c", summed over every capacitor on the net): X 69.0 fF, G 49.6 fF, FB 20.4 fF
+(12.1 fF of it to VDD), NCAS 104.0 fF (37.3 fF to VSS). The core's bounding box is 9546 um2.

@@ -52,19 +52,21 @@ requirement of the specification was eased for any of them.
      - cap_cmim across the divider's upper half matched to the FB capacitance. Mirror devices small
        enough for a doublet above 300 MHz (640 MHz at tt with the first-cut mirror; the resized
        mirror has not been measured on its own).
-     - benches/loop.sp; benches/offset.sp; benches/blocks/divider_block.sp (FB flatness)
+     - benches/loop.sp at every corner; benches/offset.sp (the divider block bench that checked FB
+       flatness was removed with the other block benches, which fed blocks from ideal stand-ins)
    * - R6
      - At ff_hot G = Vgs2 rises toward the VREF-side PMOS's edge while the stack below G needs
        two saturation voltages.
      - blocking
      - G is a two-sided window. M2, the mirror and the cascode bias are sized to centre it.
-     - benches/op.sp prints every stage-1 and tail Vds - Vds,sat at every corner
+     - benches/headroom.sp, a design bench run with ``--schematic``, prints every stage-1 and tail
+       Vds - Vds,sat (L1)
    * - R7
      - A lasting 50 mV offset between VSS and VSSQ moves the stage-1 stack from one side of the G
        window to the other.
      - serious
      - 50 mV of margin is required with VSS at -50, 0 and +50 mV from VSSQ.
-     - benches/op.sp at both offsets; benches/gnd_step.sp prints the margins after each step
+     - benches/headroom.sp at -50, 0 and +50 mV; the rows with VSS held in beico.toml (F2)
    * - R8
      - At ss_cold the reference falls to 0.6x and M2 starves, losing gain.
      - serious
@@ -74,8 +76,9 @@ requirement of the specification was eased for any of them.
      - A stack of diodes for NCAS compounds the body effect and doubles the VSS step peak.
      - serious
      - NCAS comes from one diode-connected NMOS returning to VSSQ.
-     - benches/gnd_ac.sp prints VSS to X and VSS to NCAS; benches/gnd_step.sp; fault
-       ``ncas_to_vss``
+     - benches/gnd_step.sp prints the steps of X and NCAS; fault ``ncas_to_vss``, which now
+       rebuilds the layout. gnd_ac printed VSS to X and NCAS at 1 MHz until the core was drawn; with
+       the faulted layout those unlabelled nets void the run, so gnd_ac prints VOUT only
    * - R10
      - The model's ground path misses the cascode's gds and the NCAS body term.
      - serious
@@ -100,10 +103,9 @@ requirement of the specification was eased for any of them.
        a configuration of kind models and then taken off the pending list. Held: beico.toml
        judges the schematic and reports those rows as met.
      - serious
-     - The rows stay in signoff/pending (key ``extracted_rows``) until a configuration simulates
-       the whole buffer with the extracted core at the locked limits. Schematic runs keep the wire
-       loads.
-     - signoff/pending
+     - The rows stayed in signoff/pending (key ``extracted_rows``) until beico.toml simulated the
+       whole buffer with the extracted core at the locked limits; they are now judged there.
+     - ``signoff run signoff/beico.toml``, beico_core from its layout with parasitics "c"
    * - S3
      - The AC analyses solve their own operating point, which can be the reference's zero-current
        state even where the transient was alive, and a dead buffer passes the ground row.
@@ -117,3 +119,77 @@ requirement of the specification was eased for any of them.
      - serious
      - 2 pF from NCAS to VSSQ (10.7 mV at tt in ``signoff run`` on commit a845f9f).
      - benches/gnd_step.sp
+
+Review of the first circuit and of the revised plan
+---------------------------------------------------
+
+Findings F1 to F6 came from a review of the first circuit with runs at the crossings and with VSS
+held off VSSQ; L1 to L5 from a review of the revised plan. The figures of the fixes are from
+``signoff run`` on commit e179f25 (extracted core, other blocks from their schematics) unless the
+entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+   * - F1
+     - DC loop gain 43.4 to 44.9 dB at 1.08 V and 125 C (sf; ss with bcs passives; ff), set by
+       the output-side pair units' gds at G.
+     - M2 cascoded, pair units 1 um long, G re-centred by M2's width; 50.7 dB at worst over the
+       three crossings, 53.1 dB at the CI corners.
+     - ``make crossings`` (doc/crossings.rst); signoff/crossings.toml holds sf_hot_low,
+       ss_bcs_hot_low and ff_hot_low
+   * - F2
+     - Loop gain 41.5 to 43.6 dB and rejection about 38 dB with VSS held 50 mV above VSSQ.
+     - As F1; X set by the NCAS diode's width so that the lower output device keeps its Vds at
+       ff_hot; 50.1 dB and 43.4 dB at worst.
+     - rows loop_gain_vss_held and ground_rejection_vss_held in beico.toml and crossings.toml
+   * - F3
+     - Offset sigma 2.72 mV at tt and 2.83 mV at ff_cold over 300 samples.
+     - Lower mirror devices 8 um by 0.8 um (from 5 um by 0.5 um); the plan's 1.8 mV budget is
+       still missed (pending ``offset_budget``).
+     - ``make offset300`` (doc/offset300.rst); offset row in CI
+   * - F4
+     - FB is the node most sensitive to capacitance.
+     - FB drawn short beside VSSQ; extracted FB wire capacitance 20.4 fF (12 fF of it to VDD);
+       phase margin on the extracted core 58.4 deg at worst.
+     - beico.toml on the extracted core; doc/design_notes.rst records the extracted capacitances
+   * - F5
+     - Output cascode 31 mV into triode and a 14.25 mV step at ff with wcs passives, 1.08 V,
+       125 C.
+     - Shorter cascodes (0.6 um) cut their gate-to-body capacitance; the step there is in
+       doc/crossings.rst. The output cascode is still below the plan's margin at ff_hot
+       (pending ``headroom_margins``).
+     - ``make crossings``; gnd_step at every corner
+   * - F6
+     - Comments drifted from the runs; seven copies of the liveness windows; block benches fed
+       from ideal stand-ins.
+     - Comments give the figures of the runs (Cc, X window, M2, the cascode bias). One included
+       file benches/liveness.sp. The block benches are removed; beico_core.toml's core_gain bench
+       feeds the core from beico_ref, beico_divider and beico_stage2.
+     - reading the netlists; every row bench
+   * - L1
+     - Device probes into a drawn block void a run.
+     - Row benches probe nets and undrawn blocks' devices only; stage-1 margins in
+       benches/headroom.sp, run with ``--schematic`` from benches/crossings.toml.
+     - ``signoff run signoff/beico.toml`` with the extracted core
+   * - L2
+     - 50 mV margins at both VSS offsets leave G no window at ff_hot.
+     - The rows with VSS held decide; the margins are printed and the miss stays pending.
+     - benches/headroom.sp; the VSS-held rows
+   * - L3
+     - A larger mirror loads D and lowers the doublet.
+     - 8 um by 0.8 um lower devices with 1 um pair units; phase margin 58.4 deg at worst.
+     - loop at every corner; ``make offset300``
+   * - L4
+     - No configuration held a crossing with a held ground offset.
+     - Crossings run at -50, 0 and +50 mV; each mended crossing holds the VSS-held rows too.
+     - ``make crossings``; signoff/crossings.toml
+   * - L5
+     - The NCAS capacitor stops the body-term cancellation at fast edges.
+     - Capacitor kept; gnd_step prints the peaks of NCAS and X after each edge.
+     - gnd_step at every corner

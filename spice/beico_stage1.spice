@@ -28,7 +28,8 @@ XMNO X D VSS VSS sg13_lv_nmos w=8u l=0.8u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11
 
 * mirror cascodes
 * weak inversion, Vds,sat 0.15 V at 125 C; 0.6u rather than 1u to cut the
-* gate-to-body capacitance that drags NCAS and X with a VSS edge
+* gate-to-body capacitance that drags NCAS and X with a VSS edge; gm/gds of the
+* output cascode 12 at ff_hot to 25 at ss_cold, under the plan's 30
 XMCD D NCAS XD VSS sg13_lv_nmos w=160u l=0.6u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
 XMCO G NCAS X VSS sg13_lv_nmos w=160u l=0.6u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
 

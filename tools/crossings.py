@@ -13,6 +13,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from runstate import describe
+
 CONFIG = "benches/crossings.toml"
 CROSSINGS = ["sf_typical", "fs_typical", "sf_hot_low", "fs_hot_low", "ff_hot_low", "ss_cold_high",
              "ss_bcs_hot_low", "ff_wcs_hot_low"]
@@ -28,8 +30,8 @@ SHOWN = {
     "gnd_ac": ["rejection_1mhz_db", "rejection_10mhz_db"],
     "gnd_step": ["peak_mv", "x_peak_mv", "ncas_peak_mv"],
     "startup": ["settle_us"],
-    "headroom": [f"{name}_vss_{label}" for label in ("m50", "0", "p50")
-                 for name in ("margin_least", "a1_db", "a2_db")],
+    "headroom": [name.format(label) for label in ("m50", "0", "p50")
+                 for name in ("margin_least_vss_{}_mv", "a1_db_vss_{}", "a2_db_vss_{}")],
 }
 
 
@@ -90,11 +92,7 @@ def table(title, bench, rows, bounds):
 
 def main():
     bounds = limits()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "spice", "benches", "signoff"],
-                           capture_output=True, text=True).stdout.strip()
-    state = f"commit {commit}" + (" with uncommitted changes to spice, benches or signoff" if dirty else "")
+    state = describe()
     doc = ["Crossings", "=========", "",
            f"Written by tools/crossings.py (``make crossings``) from ``signoff sim {CONFIG}`` on {state}.",
            "Every bench runs on the extracted core with the other blocks from their schematics, except",

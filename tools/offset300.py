@@ -9,16 +9,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+from runstate import describe
+
 BUDGET_MV = 1.8
 ROW = re.compile(r"row offset_sigma, \w+ on the \w+: ([0-9.eE+-]+) mV .* sigma of (\d+) samples")
 
 
 def main():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "spice", "benches", "signoff"],
-                           capture_output=True, text=True).stdout.strip()
-    state = f"commit {commit}" + (" with uncommitted changes to spice, benches or signoff" if dirty else "")
+    state = describe()
     lines = ["Offset over 300 samples", "=======================", "",
              f"Written by tools/offset300.py (``make offset300``) from ``signoff sim signoff/beico.toml",
              f"offset --samples 300`` on {state}, extracted core, schematic mismatch. The plan's",

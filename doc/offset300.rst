@@ -1,0 +1,22 @@
+Offset over 300 samples
+=======================
+
+Written by tools/offset300.py (``make offset300``) from ``signoff sim signoff/beico.toml
+offset --samples 300`` on commit e179f25, extracted core, schematic mismatch. The plan's
+budget is 1.8 mV of sigma; the specification's row is 3 mV over 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sigma (mV)
+     - samples
+     - plan budget
+   * - tt
+     - 2.188
+     - 300
+     - missed
+   * - ff_cold
+     - 2.321
+     - 300
+     - missed

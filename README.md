@@ -14,6 +14,11 @@ source returns to VSSQ, so X follows the quiet ground while G follows VSS togeth
 the second-stage transistor M2. This NCAS diode is what sets BEICO apart from a Miller-compensated
 buffer, whose capacitor ties G to the output and lets ground bounce through.
 
+The second stage is a cascoded NMOS common-source device M2 with a PMOS current-source load. The
+cascode keeps M2's own output conductance off VOUT, where it was the main path from VSS at 1 MHz,
+and its gate NC2 is biased from one PB unit into a stack that returns to VSS, so that it follows
+M2's source ground.
+
 Two networks support it. The inner loop through Cc and the cascode is damped by 1 pF in series with
 1.5 kOhm from G to VSS, which keeps G on its own ground and adds a zero near 100 MHz. NCAS is held
 to VSSQ by 2 pF, because the cascodes' gate-to-body capacitance would otherwise drag it along with a
@@ -38,13 +43,13 @@ fast VSS edge.
 
 | block | file | ports | role |
 |---|---|---|---|
-| beico | spice/beico.spice | VDD VSS VSSQ VREF VOUT VSENSE | top level with the wire-load estimates |
+| beico | spice/beico.spice | VDD VSS VSSQ VREF VOUT VSENSE | top level with the wire-load estimates of the undrawn blocks |
 | beico_cut | spice/beico.spice | as beico, with G_CORE G_STAGE2 | the same buffer with G brought out on both sides, for the loop testbench |
 | beico_ref | spice/beico_ref.spice | VDD VSS PB | self-biased beta-multiplier current reference with start-up |
 | beico_core | spice/beico_core.spice | VDD VSS VSSQ PB VREF FB G VOUT | beico_bias, beico_stage1 and Cc |
 | beico_bias | spice/beico_bias.spice | VDD VSS VSSQ PB TAIL NCAS | tail current and the NCAS diode to VSSQ |
 | beico_stage1 | spice/beico_stage1.spice | VDD VSS TAIL VREF FB NCAS G X | PMOS pair and wide-swing cascoded NMOS mirror |
-| beico_stage2 | spice/beico_stage2.spice | VDD VSS PB G VOUT | class-A NMOS stage with PMOS load and the G damping network |
+| beico_stage2 | spice/beico_stage2.spice | VDD VSS PB G VOUT | class-A cascoded NMOS stage with PMOS load, the cascode bias and the G damping network |
 | beico_divider | spice/beico_divider.spice | VSENSE FB VSSQ VSS | matched rppd divider with its speed-up capacitor |
 
 VSENSE is a Kelvin sense input. Join it to VOUT at the load. Every NMOS body and every substrate tie
@@ -52,24 +57,43 @@ is on VSS, because the substrate is shared with the logic.
 
 ## Results
 
-All figures below are from `signoff run signoff/beico.toml` on commit a845f9f, 2026-12-25, on the
-schematic with the estimated wire loads. No block is drawn yet, so no figure is extracted. The rows
-that the specification states on the extracted layout stay open in `signoff/pending` until the
-extracted core is simulated.
+The figures below are from `signoff run signoff/beico.toml` on commit e179f25, 2026-12-25.
+beico_core is drawn: every whole-buffer bench simulates its extracted netlist (parasitics "c"),
+and beico_ref, beico_stage2 and beico_divider, which are not drawn, from their schematics with
+the wire-load estimates in spice/beico.spice. The column "netlist" says which. signoff labels these
+rows "on the schematic" because three blocks are not drawn; the core in them is extracted.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| ground rejection, 1 MHz (dB) | at least 36 | 49.2 | 45.8 | 44.3 | 52.0 | 48.9 |
-| DC loop gain (dB) | at least 45 | 50.4 | 50.8 | 46.4 | 52.0 | 46.0 |
-| phase margin, worse of both cuts (deg) | at least 55 | 64.1 | 66.5 | 67.5 | 59.5 | 58.7 |
-| loop unity-gain frequency (MHz) | at least 20 | 33.1 | 25.3 | 26.8 | 41.2 | 41.6 |
-| VSS step peak (mV) | at most 15 | 10.7 | 9.4 | 10.9 | 10.9 | 12.6 |
-| offset sigma, 30 samples (mV) | at most 3 | 2.47 | 2.40 | 2.35 | 2.53 | 2.36 |
-| power (mW) | at most 1.5 at tt | 0.97 | | | | |
-| start-up settling (us) | at most 15 | 5.7 | 7.5 | 7.2 | 5.1 | 5.0 |
-| output error (mV) | at most 5 at tt, 12 elsewhere | 0.34 | 0.66 | 0.50 | 0.18 | 0.11 |
-| ground rejection, 10 MHz (dB), stretch | at least 20 | 24.0 | 21.7 | 21.7 | 26.4 | 26.4 |
-| 0.1 % settling of 200 mV (ns), stretch | at most 150 | 51 | 221 | 129 | 45 | 42 |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist |
+|---|---|---|---|---|---|---|---|
+| ground rejection, 1 MHz (dB) | at least 36 | 50.1 | 51.0 | 53.3 | 48.3 | 50.8 | extracted core |
+| DC loop gain (dB) | at least 45 | 56.1 | 54.8 | 53.1 | 57.3 | 53.9 | extracted core |
+| phase margin, worse of both cuts (deg) | at least 55 | 63.9 | 66.5 | 68.1 | 58.4 | 58.4 | extracted core |
+| loop unity-gain frequency (MHz) | at least 20 | 31.4 | 24.0 | 26.0 | 38.2 | 39.7 | extracted core |
+| VSS step peak (mV) | at most 15 | 9.4 | 7.9 | 10.1 | 9.2 | 12.3 | extracted core |
+| offset sigma, 30 samples (mV) | at most 3 | 2.51 | 2.57 | 2.25 | 2.68 | 2.21 | extracted core, schematic mismatch |
+| power (mW) | at most 1.5 at tt | 0.99 | | | | | extracted core |
+| start-up settling (us) | at most 15 | 5.8 | 7.4 | 7.2 | 5.2 | 5.3 | extracted core |
+| output error (mV) | at most 5 at tt, 12 elsewhere | 1.55 | 1.68 | 1.01 | 1.84 | 0.38 | extracted core |
+| loop gain, VSS held -50 / +50 mV (dB) | at least 45 | 57.5 / 54.2 | 56.2 / 53.0 | 54.9 / 50.1 | 58.6 / 55.6 | 54.6 / 51.1 | extracted core |
+| rejection, 1 MHz, VSS held -50 / +50 mV (dB) | at least 36 | 53.4 / 45.7 | 52.4 / 48.1 | 54.9 / 46.1 | 50.9 / 45.0 | 48.8 / 43.4 | extracted core |
+| ground rejection, 10 MHz (dB), stretch | at least 20 | 26.8 | 24.6 | 24.3 | 29.3 | 27.9 | extracted core |
+| 0.1 % settling of 200 mV (ns), stretch | at most 150 | 43 | 165 (missed) | 47 | 48 | 45 | extracted core |
+
+The last three rows before the stretch rows with VSS held are the project's own, at the locked
+limits of loop gain and rejection. model_agreement is not measured: the Verilog-A model is not
+built (signoff/pending).
+
+beico_core alone, from `signoff run signoff/beico_core.toml` on commit e179f25: DRC with zero
+errors, LVS match, extraction with parasitics "c", bounding box 9546 um2 (budget 10500 um2), and
+the first-stage gain v(G) / (v(VREF) - v(FB)) at 100 Hz, 28.7 dB at worst (ff_cold; budget 25 dB),
+with its neighbours from their schematics. layout/rules.py finds no LU.b or wide-metal spacing
+violation on the same GDS.
+
+The crossings outside the five corners are in doc/crossings.rst (`make crossings`), and the three
+where the first circuit failed are held by `signoff run signoff/crossings.toml`: loop gain 50.7 dB
+and rejection 47.3 dB at worst with equal grounds, 46.2 dB and 39.6 dB with VSS held (sf at 1.08 V
+and 125 C, commit e179f25, extracted core). Offset over 300 samples is in doc/offset300.rst
+(`make offset300`).
 
 The phase margin is the smaller of two double-injection cuts: between VOUT and VSENSE, which opens
 the divider loop, and at G, which opens the inner compensation loop as well. At tt these give 64.1
@@ -85,8 +109,8 @@ same way.
 
 ## Using the project
 
-You need the tools that the machine provides: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3 with NumPy and pytest, and the sign-off command `signoff`. The project needs `signoff`: it
+You need the tools that the machine provides: ngspice 45, KLayout, the IHP SG13G2 PDK under
+`$PDK_ROOT`, Python 3 with NumPy, pytest and the klayout module, and the sign-off command `signoff`. The project needs `signoff`: it
 runs every testbench at every corner, holds each figure to the specification and plants the faults.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
@@ -94,7 +118,12 @@ failed is listed in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make` | runs every testbench at the typical corner and prints its figures |
-| `make test` | runs the pytest suite, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the pytest suite, draws beico_core, runs layout/rules.py on it, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws beico_core with the kit's PCells: build/gds/beico_core.gds (not committed) and doc/beico_core.png |
+| `make rules` | the project's own LU.b and wide-metal spacing checks on the drawn core |
+| `make crossings` | the eight crossings at -50, 0 and +50 mV of VSS, written to doc/crossings.rst |
+| `make offset300` | offset over 300 samples at tt and ff_cold, written to doc/offset300.rst |
+| `signoff sim benches/crossings.toml headroom --schematic --corner CORNER` | the stage-1 Vds - Vds,sat margins, a design bench with device probes |
 | `signoff sim signoff/beico.toml BENCH --corner CORNER` | runs one testbench at one corner while you design |
 
 `make test` is the test command, and `.ci/run` calls it after installing what it uses.
@@ -104,9 +133,11 @@ failed is listed in `signoff/pending`.
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
-| benches/ | ngspice testbenches of the specification's rows |
-| benches/blocks/ | block testbenches, run by hand with `signoff sim`; they feed a block from ideal stand-ins for its reference current or its driver and gate no row |
-| tools/ | loop_gain.py, Middlebrook's double-injection loop gain |
-| tests/ | pytest tests of the tools; tests/faults/ the planted faults |
-| signoff/ | beico.toml, the locked beico.limits.toml and the pending list |
-| doc/ | design review, design notes |
+| benches/ | ngspice testbenches of the specification's rows; liveness.sp, the liveness check that every deck includes; core_gain.sp, the core's own bench; headroom.sp, a design bench; crossings.toml, the crossings for `make crossings` |
+| layout/ | beico_core.py, the klayout.db script that draws the core; rules.py, the LU.b and wide-metal spacing checks |
+| tools/ | loop_gain.py, Middlebrook's double-injection loop gain; crossings.py and offset300.py, the long records |
+| tests/ | pytest tests of the tools and rule checks; tests/faults/ the planted faults |
+| signoff/ | beico.toml, beico_core.toml, crossings.toml, the locked beico.limits.toml and the pending list |
+| doc/ | design review, design notes, crossings and offset records, the layout plot |
+
+BEICO has no logic, so no digital flow runs.
