@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Written by tools/crossings.py (``make crossings``) from ``signoff sim benches/crossings.toml`` on commit e179f25 with uncommitted changes to spice, benches or signoff.
+Written by tools/crossings.py (``make crossings``) from ``signoff sim benches/crossings.toml`` on commit 0eeddcb.
 Every bench runs on the extracted core with the other blocks from their schematics, except
 headroom, a design bench with device probes, which runs with ``--schematic``. A figure
 marked (missed) is outside its locked row. Corners: sf and fs at 1.2 V and 27 C and at

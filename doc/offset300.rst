@@ -2,7 +2,7 @@ Offset over 300 samples
 =======================
 
 Written by tools/offset300.py (``make offset300``) from ``signoff sim signoff/beico.toml
-offset --samples 300`` on commit e179f25, extracted core, schematic mismatch. The plan's
+offset --samples 300`` on commit 0eeddcb, extracted core, schematic mismatch. The plan's
 budget is 1.8 mV of sigma; the specification's row is 3 mV over 30 samples.
 
 .. list-table::
