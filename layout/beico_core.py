@@ -214,10 +214,15 @@ class Row:
         self.name = name
         self.units = units
         self.top = top
-        self.bottom = bottom
+        # a net that a unit uses and the floorplan gives no track takes one below the others
+        self.bottom = list(bottom)
+        for unit in units:
+            for net in unit.nets.values():
+                if net not in top and net not in self.bottom:
+                    self.bottom.append(net)
         self.shields = shields
         self.height_active = max(unit.finger for unit in units)
-        self.below = 0.9 + TRACK_PITCH * (len(bottom) - 1) + PAD / 2 + 0.4
+        self.below = 0.9 + TRACK_PITCH * (len(self.bottom) - 1) + PAD / 2 + 0.4
         self.above = self.height_active + 0.9 + TRACK_PITCH * (len(top) - 1) + PAD / 2 + 0.4
         self.width = sum(unit.slot for unit in units)
         self.kind = units[0].kind
@@ -325,13 +330,9 @@ def build_rows(devices):
         chunks.append(["XMCD", "XMCO"])
     for index, names in enumerate(chunks):
         units = [unit_of(devices, name, fingers=fingers) for name in names]
-        bottom = ["XD", "VSSQ", "X"]
         if index == len(chunks) - 1:
             units.append(unit_of(devices, "XMB"))
-            # the diode's source is drawn to whatever net the netlist gives it
-            if devices["XMB"]["nets"][2] not in bottom:
-                bottom.append(devices["XMB"]["nets"][2])
-        rows.append(Row(f"cascode{index + 1}", units, top=["D", "NCAS", "G"], bottom=bottom,
+        rows.append(Row(f"cascode{index + 1}", units, top=["D", "NCAS", "G"], bottom=["XD", "VSSQ", "X"],
                         shields=["VSSQ"]))
     return rows
 
