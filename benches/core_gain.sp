@@ -1,7 +1,8 @@
 * BEICO first-stage gain of beico_core, fed from its real neighbours
-* The core takes PB from beico_ref, FB from beico_divider and drives beico_stage2 at G, as in the
-* buffer. The loop stays closed, so the gain is read as v(G) over the core's differential input
-* v(VREF) - v(FB) at 100 Hz, far below the loop's crossover.
+* The core sits in the whole buffer, so it takes PB from beico_ref, FB from beico_divider and drives
+* beico_stage2 at G. The loop stays closed, so the gain is read as v(G) over the core's differential
+* input v(VREF) - v(FB) at 100 Hz, far below the loop's crossover.
+.include spice/beico.spice
 .include spice/beico_ref.spice
 .include spice/beico_stage2.spice
 .include spice/beico_divider.spice
@@ -18,18 +19,15 @@ rref vref_source vref 1k
 cload vout 0 10p
 rload vout 0 5k
 
-xref vdd vss pb beico_ref
-xcore vdd vss 0 pb vref fb g vout beico_core
-xstage2 vdd vss pb g vout beico_stage2
-xdivider vout fb 0 vss beico_divider
+xdut vdd vss 0 vref vout vout beico
 
 .control
-save v(vout) v(vref) v(fb) v(g) @n.xref.xmn1.nsg13_lv_nmos[ids] @n.xstage2.xm2.nsg13_lv_nmos[ids]
+save v(vout) v(vref) v(xdut.xbuffer.fb) v(xdut.g) @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
 
 * settle from the supply ramp
 tran 10n 20u 0 20n uic
-let reference = @n.xref.xmn1.nsg13_lv_nmos[ids]
-let m2 = @n.xstage2.xm2.nsg13_lv_nmos[ids]
+let reference = @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids]
+let m2 = @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
 let error = v(vout) - 2 * v(vref)
 let outside = time lt 15u
 let tran_alive = alive(error, reference, m2, outside)
@@ -39,11 +37,11 @@ ac dec 1 100 1k
 * check the operating point that the AC used
 setplot op1
 let op_error = v(vout) - 2 * v(vref)
-let op_alive = alive_op(op_error, @n.xref.xmn1.nsg13_lv_nmos[ids], @n.xstage2.xm2.nsg13_lv_nmos[ids])
+let op_alive = alive_op(op_error, @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids], @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids])
 
 setplot ac1
 if tran1.tran_alive and op1.op_alive
-  let gain = 20 * log10(abs(v(g)) / abs(v(vref) - v(fb)))
+  let gain = 20 * log10(abs(v(xdut.g)) / abs(v(vref) - v(xdut.xbuffer.fb)))
   let first_stage_gain_db = gain[0]
   echo "first_stage_gain_db = $&first_stage_gain_db"
 else

@@ -47,7 +47,7 @@ if alive_before and alive_after and (last_away lt last) and (time[last_away] gt 
 else
   let show_initial = initial
   let show_final = final
-  echo "no figure: the buffer is not alive or did not settle (VOUT $&show_initial V before, $&show_final V outside_after)"
+  echo "no figure: the buffer is not alive or did not settle (VOUT $&show_initial V before, $&show_final V after)"
 end
 .endc
 .end
