@@ -1,28 +1,35 @@
 # BEICO
 
-BENCHES := op startup loop gnd_ac gnd_step offset settle
+BENCHES := op startup loop gnd_ac gnd_step offset settle model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all table test pytest layout rules signoff pending crossings offset300 clean
+.PHONY: all table test pytest layout model rules signoff pending crossings offset300 clean
 
 all: table
 
 # run every bench at the typical corner
-table:
+table: layout model
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/beico.toml $$bench --corner tt | grep -v '^Not a sign-off'; \
 	done
 
-test: pytest layout rules signoff pending
+test: pytest layout model rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# compile the Verilog-A model
+model: build/model/beico.osdi
+
+build/model/beico.osdi: model/beico.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # run every configuration whole
-signoff: layout
+signoff: layout model
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -49,3 +56,15 @@ offset300: layout
 
 clean:
 	rm -rf build
+
+.PHONY: datasheet-records
+
+# datasheet benches at the five corners, noise at tt, written to doc/datasheet_records.rst
+datasheet-records: layout
+	$(PYTHON) tools/datasheet_records.py
+
+.PHONY: model-records
+
+# long records on the Verilog-A model at the five corners, written to doc/model_records.rst
+model-records: layout model
+	$(PYTHON) tools/model_records.py

@@ -1,0 +1,540 @@
+#!/usr/bin/env python3
+"""BEICO model fit from block responses."""
+
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# Terminals that the block testbench drives, in the order of its runs. The block testbench holds
+# every block port of beico_cut at its closed-loop operating point and drives one at a time: VSS,
+# VREF, VSENSE (through the divider to FB), the core's G, the second stage's G, VOUT, and last an
+# AC current into PB.
+DRIVES = ("vss", "vref", "vsense", "g_core", "g_stage2", "vout", "pb")
+
+# Responses of each run: the currents that the sources push into the blocks at the held ports, and
+# the block-terminal voltages FB and PB, which no source holds.
+RESPONSES = ("i_g_core", "i_g_stage2", "i_vout", "i_vsense", "v_fb", "v_pb")
+
+# DC records of the block testbench, by name
+DC_RECORDS = ("vdd", "vref", "vout", "g", "fb", "pb", "i_vout", "i_load", "i_tail",
+              "vout_high", "vout_low", "g_high")
+
+FIT_BAND = (1e3, 3e8)
+LARGEST_RMS = 0.1
+LEAST_POINTS = 10
+
+
+class FitError(Exception):
+    pass
+
+
+# model parameters: name, unit, starting value, and whether the fit moves it
+# Conductances in S, capacitances in F, resistances in Ohm. A starting value is a typical figure of
+# the circuit at 27 C; the fit moves every free parameter from there in log steps, with a weak pull
+# back towards it for those that the block terminals leave loosely defined.
+PARAMETERS = {
+    # input pair and tail
+    "gm1": 5.3e-4,       # transconductance of each pair side; core G current per volt of VREF
+    "g_tail": 1e-4,      # tail transconductance from PB
+    "c_tail": 3e-13,     # TAIL to VDD, the pair's n-well and the tail's drain
+    "c_tail_pb": 1e-13,  # TAIL to PB, the tail's gate-to-drain capacitance
+    "g_pair": 7e-6,      # output conductance of the pair's output side, G to TAIL
+    "g_pair_d": 7e-6,    # output conductance of the pair's diode side, D to TAIL
+    "c_gd_pair": 2e-14,  # gate-to-drain capacitance of each pair side, G and D to TAIL
+    "c_in": 2e-13,       # gate-to-source capacitance of each pair side, FB and VREF to TAIL
+    "c_well": 1e-13,     # drain junctions of each pair side to the n-well, G and D to VDD
+    # wide-swing mirror, both sides
+    "gm_n": 1e-3,        # lower devices
+    "g_o": 5e-6,         # lower devices' output conductance
+    "c_d": 6e-14,        # diode node D to VSS
+    "c_xd": 1.5e-13,     # diode-side cascode source to VSS
+    # output cascode, the current buffer of Cc
+    "gm_c": 1.5e-3,      # cascode gate transconductance
+    "gmb_c": 3e-4,       # cascode body transconductance, body on VSS
+    "gds_c": 1e-4,       # cascode drain conductance
+    "c_x": 1.5e-13,      # X to VSS
+    "c_g": 1e-13,        # core's share of G to VSS
+    "cc": 1.1e-12,       # compensation capacitor, X to VOUT
+    "c_cc_plate": 1e-13,  # Cc's bottom plate on VOUT to the substrate
+    # cascode gate bias
+    "g_b": 2.5e-4,       # NCAS diode, gate and drain conductance
+    "gmb_b": 4e-5,       # NCAS diode body transconductance, body on VSS and source on VSSQ
+    "c_n": 2e-12,        # NCAS to VSSQ, the decoupling capacitor and the cascodes' gates
+    "c_gb": 2e-13,       # cascodes' gate-to-body capacitance, NCAS to VSS
+    "g_f": 1e-4,         # NCAS bias current's transconductance from PB
+    # second stage
+    "gm2": 6.4e-3,       # M2
+    "g_o2": 2e-5,        # cascoded M2's output conductance to VSS
+    "g_load": 2e-5,      # PMOS load's output conductance to VDD
+    "gm3": 6e-3,         # PMOS load's transconductance from PB
+    "c_g2": 1e-13,       # M2 gate to VSS
+    "r_z": 1.5e3,        # damping resistor
+    "c_z": 1e-12,        # damping capacitor to VSS
+    "c_gd2": 5e-15,      # G to VOUT through the cascoded M2
+    "c_out": 5e-13,      # VOUT to VSS, the second stage's drains
+    "c_gd3": 3e-13,      # VOUT to PB, the load's gate-to-drain capacitance
+    # current reference
+    "g_ref": 1e-4,       # PB's conductance to VDD, the reference's diode
+    "g_ref_vss": 3e-6,   # current into PB per volt of VSS
+    "c_pb": 1e-12,       # PB to VDD, the gates of every PMOS mirror
+    "c_pb_vss": 5e-14,   # PB to VSS, its wire and the reference's drains
+    # divider
+    "r_top": 1e4,
+    "r_bottom": 1e4,
+    "c_top": 2.5e-13,    # speed-up capacitor, VSENSE to FB
+    "c_fb": 5e-14,       # FB to VSS, the rppd bodies and the wire
+    "c_sense": 5e-14,    # VSENSE to VSS
+}
+
+# parameters that one response sets alone, taken from it and held through the fit
+# The divider's ratio sets VOUT's level, so it must be exact at DC rather than a compromise.
+HELD = {"r_top", "r_bottom"}
+
+# parameters whose sign the data decide
+SIGNED = {"g_ref_vss", "g_f"}
+
+# parameters held loosely by the data, pulled towards their starting value
+# The diode-side devices and the mirror pole's split between gm_n and c_d appear at the terminals
+# only as ratios, so a weak pull keeps them physical without moving the fit.
+LOOSE = {"gm_n", "c_d", "c_xd", "g_o", "c_gd_pair", "c_in", "c_tail", "c_tail_pb", "g_tail",
+         "g_f", "c_g2", "c_gd2", "c_cc_plate", "c_out", "c_fb", "c_sense", "gmb_b", "g_b", "gm_c",
+         "gmb_c", "gds_c"}
+
+# responses that the fit follows
+# Left out are couplings that stay under 1 % of the port's own response across the band (the second
+# stage's G from VREF, VSENSE and PB, VSENSE's current from VREF and from the core's G, PB from the
+# second stage's G through the cascode bias of M2 and from VOUT) and VSS's
+# pull on VSENSE through the divider's substrate capacitance, which the held VSENSE absorbs.
+FITTED = {
+    "vss": ("i_g_core", "i_g_stage2", "i_vout", "v_fb", "v_pb"),
+    "vref": ("i_g_core", "i_vout", "v_fb", "v_pb"),
+    "vsense": ("i_g_core", "i_vout", "i_vsense", "v_fb", "v_pb"),
+    "g_core": ("i_g_core", "i_vout", "v_fb", "v_pb"),
+    "g_stage2": ("i_g_stage2", "i_vout"),
+    "vout": ("i_g_core", "i_vout", "v_fb", "v_pb"),
+    "pb": ("i_g_core", "i_vout", "v_fb", "v_pb"),
+}
+
+# VSS's responses near 1 MHz, where the ground rejection is judged, count three times
+GROUND_BAND = (3e5, 3e6)
+GROUND_WEIGHT = 3.0
+
+# The blocks' responses, joined as the buffer joins them, give VSS to VOUT. The fit follows that
+# combination as well, with this weight on its relative error at each frequency, because ground
+# rejection is a near-cancellation of G's conductance against its current from VSS, which a few
+# per cent of error in either moves by several dB.
+CLOSED_BAND = (1e3, 1e8)
+CLOSED_WEIGHT = 10.0
+PRIOR_WEIGHT = 0.02
+
+
+@dataclass
+class Measurements:
+    frequency: np.ndarray
+    responses: dict      # (drive, response) -> complex array over frequency
+    dc: dict             # DC record name -> value
+
+
+# reading
+
+def read_runs(folder):
+    """The block testbench's AC runs and DC records from a folder.
+
+    Each AC run is ngspice's wrdata with wr_singlescale and wr_vecnames in block_DRIVE.dat: a
+    header naming frequency and each response as a real and an imaginary column. The DC records
+    are lines 'name = value' in block_dc.txt.
+    """
+    folder = Path(folder)
+    frequency = None
+    responses = {}
+    for drive in DRIVES:
+        path = folder / f"block_{drive}.dat"
+        if not path.is_file():
+            raise FitError(f"{path}: no such file")
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        if not lines:
+            raise FitError(f"{path}: empty")
+        header, rows = lines[0], lines[1:]
+        expected = ["frequency"] + [name for name in RESPONSES for _ in (0, 1)]
+        if [word.lower() for word in header] != expected:
+            raise FitError(f"{path}: header {' '.join(header)!r}, expected {' '.join(expected)!r}")
+        if len(rows) < LEAST_POINTS:
+            raise FitError(f"{path}: {len(rows)} frequencies, at least {LEAST_POINTS} needed")
+        try:
+            table = np.array([[float(word) for word in row] for row in rows])
+        except ValueError:
+            raise FitError(f"{path}: a row is not numeric") from None
+        if table.ndim != 2 or table.shape[1] != len(header):
+            raise FitError(f"{path}: rows of unequal length")
+        if not np.all(np.isfinite(table)):
+            raise FitError(f"{path}: a value is not finite")
+        if frequency is None:
+            frequency = table[:, 0]
+            if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+                raise FitError(f"{path}: frequencies are not rising and positive")
+        elif table.shape[0] != frequency.size or not np.allclose(table[:, 0], frequency):
+            raise FitError(f"{path}: its frequencies differ from the other runs'")
+        for index, name in enumerate(RESPONSES):
+            responses[drive, name] = table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index]
+
+    path = folder / "block_dc.txt"
+    if not path.is_file():
+        raise FitError(f"{path}: no such file")
+    dc = {}
+    for line in path.read_text().splitlines():
+        if "=" not in line:
+            continue
+        name, _, value = line.partition("=")
+        try:
+            dc[name.strip()] = float(value)
+        except ValueError:
+            raise FitError(f"{path}: {line.strip()!r} is not 'name = number'") from None
+    missing = [name for name in DC_RECORDS if name not in dc]
+    if missing:
+        raise FitError(f"{path}: no {', '.join(missing)}")
+    if not all(math.isfinite(value) for value in dc.values()):
+        raise FitError(f"{path}: a value is not finite")
+    return Measurements(frequency, responses, dc)
+
+
+# the model's small-signal network
+# Node names follow the netlists. In the block testbench the core's and the second stage's G are
+# separate held ports; in the buffer both are one node G.
+
+def elements(p):
+    """The model's network as (kind, value, nodes) stamps, the same equations as model/beico.va.
+
+    'y' is an admittance between two nodes (conductance g or capacitance c); 'vccs' is a current
+    value * (v(c) - v(d)) that leaves node a and enters node b.
+    """
+    return [
+        # input pair from TAIL: output side (gate VREF) into G, diode side (gate FB) into D
+        ("vccs", p["gm1"], ("tail", "g_core", "tail", "vref")),
+        ("vccs", p["gm1"], ("tail", "d", "tail", "fb")),
+        ("g", p["g_pair"], ("g_core", "tail")),
+        ("g", p["g_pair_d"], ("d", "tail")),
+        ("c", p["c_gd_pair"], ("g_core", "tail")),
+        ("c", p["c_gd_pair"], ("d", "tail")),
+        ("c", p["c_well"], ("g_core", "vdd")),
+        ("c", p["c_well"], ("d", "vdd")),
+        ("c", p["c_in"], ("fb", "tail")),
+        ("c", p["c_in"], ("vref", "tail")),
+
+        # tail current from PB
+        ("vccs", p["g_tail"], ("vdd", "tail", "vdd", "pb")),
+        ("c", p["c_tail"], ("tail", "vdd")),
+        ("c", p["c_tail_pb"], ("tail", "pb")),
+
+        # mirror, diode side: cascode from D to XD, lower device from XD to VSS
+        ("vccs", p["gm_c"], ("d", "xd", "ncas", "xd")),
+        ("vccs", p["gmb_c"], ("d", "xd", "vss", "xd")),
+        ("vccs", p["gds_c"], ("d", "xd", "d", "xd")),
+        ("vccs", p["gm_n"], ("xd", "vss", "d", "vss")),
+        ("vccs", p["g_o"], ("xd", "vss", "xd", "vss")),
+        ("c", p["c_d"], ("d", "vss")),
+        ("c", p["c_xd"], ("xd", "vss")),
+
+        # mirror, output side: cascode from G to X, lower device from X to VSS
+        ("vccs", p["gm_c"], ("g_core", "x", "ncas", "x")),
+        ("vccs", p["gmb_c"], ("g_core", "x", "vss", "x")),
+        ("vccs", p["gds_c"], ("g_core", "x", "g_core", "x")),
+        ("vccs", p["gm_n"], ("x", "vss", "d", "vss")),
+        ("vccs", p["g_o"], ("x", "vss", "x", "vss")),
+        ("c", p["c_x"], ("x", "vss")),
+        ("c", p["c_g"], ("g_core", "vss")),
+
+        # compensation capacitor and its bottom plate
+        ("c", p["cc"], ("x", "vout")),
+        ("c", p["c_cc_plate"], ("vout", "vss")),
+
+        # NCAS diode to VSSQ with its body on VSS, its bias current from PB
+        ("g", p["g_b"], ("ncas", "vssq")),
+        ("vccs", p["gmb_b"], ("ncas", "vssq", "vss", "vssq")),
+        ("vccs", p["g_f"], ("vdd", "ncas", "vdd", "pb")),
+        ("c", p["c_n"], ("ncas", "vssq")),
+        ("c", p["c_gb"], ("ncas", "vss")),
+
+        # second stage: M2 from VOUT to VSS, the load from VDD, the damping network on G
+        ("vccs", p["gm2"], ("vout", "vss", "g_stage2", "vss")),
+        ("vccs", p["g_o2"], ("vout", "vss", "vout", "vss")),
+        ("vccs", p["gm3"], ("vdd", "vout", "vdd", "pb")),
+        ("g", p["g_load"], ("vout", "vdd")),
+        ("c", p["c_g2"], ("g_stage2", "vss")),
+        ("g", 1 / p["r_z"], ("g_stage2", "gz")),
+        ("c", p["c_z"], ("gz", "vss")),
+        ("c", p["c_gd2"], ("g_stage2", "vout")),
+        ("c", p["c_out"], ("vout", "vss")),
+        ("c", p["c_gd3"], ("vout", "pb")),
+
+        # reference: PB's diode to VDD and its pull from VSS
+        ("g", p["g_ref"], ("pb", "vdd")),
+        ("vccs", p["g_ref_vss"], ("vdd", "pb", "vss", "vssq")),
+        ("c", p["c_pb"], ("pb", "vdd")),
+        ("c", p["c_pb_vss"], ("pb", "vss")),
+
+        # divider
+        ("g", 1 / p["r_top"], ("vsense", "fb")),
+        ("c", p["c_top"], ("vsense", "fb")),
+        ("g", 1 / p["r_bottom"], ("fb", "vssq")),
+        ("c", p["c_fb"], ("fb", "vss")),
+        ("c", p["c_sense"], ("vsense", "vss")),
+    ]
+
+
+def admittance(stamps, nodes, frequency):
+    """The nodal admittance matrix over frequency, (frequencies, nodes, nodes); VSSQ is the reference."""
+    index = {name: n for n, name in enumerate(nodes)}
+    s = 2j * math.pi * np.asarray(frequency)
+    matrix = np.zeros((s.size, len(nodes), len(nodes)), dtype=complex)
+
+    def add(row, column, value):
+        if row in index and column in index:
+            matrix[:, index[row], index[column]] += value
+
+    for kind, value, where in stamps:
+        if kind == "vccs":
+            a, b, c, d = where
+            for out, sign in ((a, 1), (b, -1)):
+                add(out, c, sign * value)
+                add(out, d, -sign * value)
+        else:
+            a, b = where
+            y = value if kind == "g" else s * value
+            add(a, a, y)
+            add(b, b, y)
+            add(a, b, -y)
+            add(b, a, -y)
+    return matrix
+
+
+def rename(stamps, names):
+    """The stamps with nodes renamed, to join ports or to add a load."""
+    return [(kind, value, tuple(names.get(node, node) for node in where)) for kind, value, where in stamps]
+
+
+BLOCK_HELD = ("vdd", "vss", "vref", "vsense", "g_core", "g_stage2", "vout")
+BLOCK_FREE = ("fb", "pb", "tail", "d", "xd", "x", "ncas", "gz")
+
+
+def block_responses(p, frequency):
+    """The model's responses in the block testbench, keyed as Measurements.responses."""
+    nodes = BLOCK_HELD + BLOCK_FREE
+    matrix = admittance(elements(p), nodes, frequency)
+    held = len(BLOCK_HELD)
+    inner = matrix[:, held:, held:]
+    result = {}
+    for drive in DRIVES:
+        voltage = np.zeros((len(frequency), len(nodes)), dtype=complex)
+        if drive == "pb":
+            injected = np.zeros((len(frequency), len(BLOCK_FREE)), dtype=complex)
+            injected[:, BLOCK_FREE.index("pb")] = 1
+        else:
+            voltage[:, BLOCK_HELD.index(drive)] = 1
+            injected = -np.einsum("fij,fj->fi", matrix[:, held:, :held], voltage[:, :held])
+        voltage[:, held:] = np.linalg.solve(inner, injected[..., None])[..., 0]
+        current = np.einsum("fij,fj->fi", matrix, voltage)
+        for name in ("g_core", "g_stage2", "vout", "vsense"):
+            result[drive, f"i_{name}"] = current[:, nodes.index(name)]
+        result[drive, "v_fb"] = voltage[:, nodes.index("fb")]
+        result[drive, "v_pb"] = voltage[:, nodes.index("pb")]
+    return result
+
+
+# the buffer as the row testbenches load it: 10 pF in parallel with 5 kOhm to VSSQ, VSENSE on VOUT,
+# VREF through 1 kOhm
+LOAD = {"c": 10e-12, "r": 5e3, "r_ref": 1e3}
+
+
+def buffer_stamps(p):
+    joined = rename(elements(p), {"g_core": "g", "g_stage2": "g", "vsense": "vout"})
+    return joined + [("c", LOAD["c"], ("vout", "vssq")), ("g", 1 / LOAD["r"], ("vout", "vssq")),
+                     ("g", 1 / LOAD["r_ref"], ("vref", "vssq"))]
+
+
+def ground_rejection_db(p, frequency):
+    """VSS to VOUT of the model in the buffer, as -20 log10 |VOUT / VSS|."""
+    nodes = ("vdd", "vss", "vref", "vout", "g", "fb", "pb", "tail", "d", "xd", "x", "ncas", "gz")
+    matrix = admittance(buffer_stamps(p), nodes, frequency)
+    held = 2
+    drive = np.zeros((len(frequency), held), dtype=complex)
+    drive[:, 1] = 1
+    injected = -np.einsum("fij,fj->fi", matrix[:, held:, :held], drive)
+    voltage = np.linalg.solve(matrix[:, held:, held:], injected[..., None])[..., 0]
+    return -20 * np.log10(np.abs(voltage[:, nodes.index("vout") - held]))
+
+
+def closed_ground_response(responses, frequency):
+    """VOUT per volt of VSS with the blocks joined: both G ports as one node with no outside current,
+    VSENSE on VOUT, the receiver termination on VOUT and VREF held. The currents are those that the
+    block testbench's sources push in, so any set of block responses (measured or the model's) will do."""
+    frequency = np.asarray(frequency)
+    load = 1 / LOAD["r"] + 2j * math.pi * frequency * LOAD["c"]
+
+    def y(ports, drives):
+        return sum(responses[drive, f"i_{port}"] for port in ports for drive in drives)
+
+    g, out = ("g_core", "g_stage2"), ("vout", "vsense")
+    matrix = np.stack([np.stack([y(g, g), y(g, out)], -1), np.stack([y(out, g), y(out, out) + load], -1)], -2)
+    drive = -np.stack([y(g, ("vss",)), y(out, ("vss",))], -1)
+    return np.linalg.solve(matrix, drive[..., None])[..., 1, 0]
+
+
+# fit
+
+def weights(measured, frequency):
+    """Per-point scale of each fitted response: its own magnitude, floored at 1 % of its largest value
+    in the band, so that the fit follows relative error where a response is not negligible."""
+    band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
+    ground = (frequency >= GROUND_BAND[0]) & (frequency <= GROUND_BAND[1])
+    scales = {}
+    for drive, names in FITTED.items():
+        for name in names:
+            value = measured[drive, name]
+            peak = np.max(np.abs(value[band]))
+            if not peak > 0:
+                raise FitError(f"the response {name} to {drive} is zero across the band")
+            scale = np.maximum(np.abs(value), 1e-2 * peak)
+            if drive == "vss":
+                scale = np.where(ground, scale / GROUND_WEIGHT, scale)
+            scales[drive, name] = scale
+    return band, scales
+
+
+def starting_values(measured, frequency):
+    """Starting parameters, with the few that one response sets alone taken from it."""
+    p = dict(PARAMETERS)
+
+    def at(key):
+        return measured[key][0]
+
+    p["gm1"] = abs(at(("vref", "i_g_core")).real)
+    p["gm2"] = abs(at(("g_stage2", "i_vout")).real)
+    p["cc"] = abs(at(("vout", "i_g_core")).imag) / (2 * math.pi * frequency[0])
+    ratio = abs(at(("vsense", "v_fb")).real)
+    total = 1 / abs(at(("vsense", "i_vsense")).real)
+    p["r_bottom"] = ratio * total
+    p["r_top"] = (1 - ratio) * total
+    p["g_ref"] = 1 / abs(at(("pb", "v_pb")).real)
+    return p
+
+
+def to_vector(p, names):
+    return np.array([p[name] if name in SIGNED else math.log(p[name]) for name in names])
+
+
+def from_vector(vector, names, base):
+    p = dict(base)
+    for name, value in zip(names, vector):
+        p[name] = value if name in SIGNED else math.exp(min(max(value, -90.0), 20.0))
+    return p
+
+
+def residuals(p, measurements, band, scales, start, names, closed=None):
+    frequency = measurements.frequency[band]
+    model = block_responses(p, frequency)
+    parts = []
+    for key, scale in scales.items():
+        error = (model[key] - measurements.responses[key][band]) / scale[band]
+        parts += [error.real, error.imag]
+    if closed is not None:
+        where, target = closed
+        joined = closed_ground_response({key: value[where] for key, value in model.items()}, frequency[where])
+        error = CLOSED_WEIGHT * (joined / target - 1)
+        parts += [error.real, error.imag]
+    for name in names:
+        if name in LOOSE:
+            if name in SIGNED:
+                pull = (p[name] - start[name]) / (abs(start[name]) * 3 + 1e-12)
+            else:
+                pull = math.log(p[name] / start[name]) / math.log(3)
+            parts.append(np.array([PRIOR_WEIGHT * pull * math.sqrt(len(scales))]))
+    return np.concatenate(parts)
+
+
+def fit(measurements, iterations=60, report=print):
+    """Levenberg-Marquardt on the model's block responses. Returns (parameters, rms relative error),
+    and fails when that error is LARGEST_RMS or more."""
+    frequency = measurements.frequency
+    if frequency[0] > FIT_BAND[0] * 1.01 or frequency[-1] < FIT_BAND[1] * 0.99:
+        raise FitError(f"the runs span {frequency[0]:g} to {frequency[-1]:g} Hz, the fit needs "
+                       f"{FIT_BAND[0]:g} to {FIT_BAND[1]:g} Hz")
+    band, scales = weights(measurements.responses, frequency)
+    start = starting_values(measurements.responses, frequency)
+    for name in ("gm1", "gm2", "cc", "r_top", "r_bottom", "g_ref"):
+        if not start[name] > 0 or not math.isfinite(start[name]):
+            raise FitError(f"the block responses give no usable starting {name} ({start[name]:g})")
+    names = [name for name in PARAMETERS if name not in HELD]
+    vector = to_vector(start, names)
+
+    inside = measurements.frequency[band]
+    where = (inside >= CLOSED_BAND[0]) & (inside <= CLOSED_BAND[1])
+    measured = {key: value[band] for key, value in measurements.responses.items()}
+    closed = (where, closed_ground_response(measured, inside)[where])
+
+    def cost_of(vector):
+        r = residuals(from_vector(vector, names, start), measurements, band, scales, start, names, closed)
+        return r, float(r @ r)
+
+    r, cost = cost_of(vector)
+    damping = 1e-2
+    for iteration in range(iterations):
+        jacobian = np.empty((r.size, vector.size))
+        for k in range(vector.size):
+            step = 1e-4 if names[k] not in SIGNED else 1e-4 * max(abs(vector[k]), 1e-6)
+            trial = vector.copy()
+            trial[k] += step
+            jacobian[:, k] = (cost_of(trial)[0] - r) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ r
+        improved = False
+        for _ in range(12):
+            lhs = normal + damping * np.diag(np.diag(normal) + 1e-12)
+            try:
+                delta = np.linalg.solve(lhs, -gradient)
+            except np.linalg.LinAlgError:
+                damping *= 10
+                continue
+            trial = vector + delta
+            r_trial, cost_trial = cost_of(trial)
+            if np.isfinite(cost_trial) and cost_trial < cost:
+                relative = (cost - cost_trial) / cost
+                vector, r, cost = trial, r_trial, cost_trial
+                damping = max(damping / 3, 1e-7)
+                improved = True
+                break
+            damping *= 4
+        if not improved or relative < 1e-7:
+            break
+        if iteration % 10 == 0:
+            report(f"fit: iteration {iteration}, cost {cost:.4g}")
+    p = from_vector(vector, names, start)
+    count = sum(scale[band].size for scale in scales.values()) * 2
+    data_part = residuals(p, measurements, band, scales, start, [])
+    rms = math.sqrt(float(data_part @ data_part) / count)
+    if not rms < LARGEST_RMS:
+        raise FitError(f"the fit leaves a rms relative error of {rms:.3g} on the block responses, "
+                       f"above {LARGEST_RMS}, so the model does not describe them")
+    return p, rms
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] in ("-h", "--help"):
+        print("usage: model_fit.py RUN_FOLDER")
+        return 2
+    try:
+        measurements = read_runs(arguments[0])
+        p, rms = fit(measurements)
+    except FitError as error:
+        print(f"model_fit: {error}", file=sys.stderr)
+        return 1
+    for name, value in p.items():
+        print(f"{name} = {value:.6g}")
+    print(f"fit_rms = {rms:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
