@@ -6,7 +6,8 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all table test pytest layout model rules signoff pending crossings offset300 clean
+.PHONY: all table test pytest layout model rules signoff pending crossings offset300 \
+        datasheet-records model-records plots clean
 
 all: table
 
@@ -57,14 +58,15 @@ offset300: layout
 clean:
 	rm -rf build
 
-.PHONY: datasheet-records
-
 # datasheet benches at the five corners, noise at tt, written to doc/datasheet_records.rst
 datasheet-records: layout
 	$(PYTHON) tools/datasheet_records.py
 
-.PHONY: model-records
-
 # long records on the Verilog-A model at the five corners, written to doc/model_records.rst
 model-records: layout model
 	$(PYTHON) tools/model_records.py
+
+# datasheet plots from the records in build/, written to doc/plots/
+plots:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plots.py

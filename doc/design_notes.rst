@@ -190,3 +190,35 @@ Extracted capacitance of the drawn core
 Wire capacitance in the extracted netlist of beico_core (signoff run signoff/beico.toml on commit
 e179f25, parasitics "c", summed over every capacitor on the net): X 69.0 fF, G 49.6 fF, FB 20.4 fF
 (12.1 fF of it to VDD), NCAS 104.0 fF (37.3 fF to VSS). The core's bounding box is 9546 um2.
+
+Verilog-A model fit
+-------------------
+The model testbench fits model/beico.va from block runs in which every block port of beico_cut is
+held at its closed-loop level and one port is driven at a time. Its failures on the way:
+
+The first network had no TAIL node, and the fit left a rms relative error of 0.44 on the block
+responses. VREF and VSENSE moved PB, and through PB the load current at VOUT, which only the pair's
+gate-to-source capacitance into TAIL and the tail's gate-to-drain capacitance onto PB can carry.
+With a TAIL node and those capacitors the error fell to 0.09. Run: the model testbench at tt.
+
+With one output conductance for both pair sides, the model gave 45.6 dB of ground rejection at 1 MHz
+where the block runs joined as the buffer joins them gave 49.6 dB, and 66 dB at 100 kHz against
+49 dB. Rejection is a near-cancellation of G's conductance against G's current from VSS, and the
+diode side's conductance sets the second while the output side's sets the first; at tt they differ
+by about 15 %. The two sides now have a conductance each, G and D have a capacitance each to the
+n-well, and the fit also follows the joined buffer's VSS-to-VOUT response over 1 kHz to 100 MHz.
+The model then gives 49.65 dB against the transistors' 50.10 dB. Run: the model testbench at tt.
+
+The fitted divider ratio came out as 0.5049, a compromise with the other responses, and put the
+model's VOUT 4.2 mV below 2 VREF where the transistors sit 1.55 mV above. The divider's resistors
+are now taken from VSENSE's current and FB's level at 1 kHz and held through the fit. Run: the
+model testbench at tt.
+
+The first output-range limits were tanh factors on the load and M2 currents. At ff_hot the M2 knee
+came out at 0.30 V and added about 0.27 mS of output conductance at the operating point, so the
+Verilog-A model gave 56.6 dB at 1 MHz where its own fitted network gave 50.2 dB; the testbench
+caught it by comparing the two. The range is now a stiff clamp of VOUT at the levels of the second
+stage's G sweep, off by many decades at the operating point. Run: the model testbench at ff_hot.
+
+With all four fixes the agreement with the transistors at 1 MHz is 0.32 to 0.79 dB over the five
+corners (``signoff sim signoff/beico.toml model``, extracted core, commit 55f1f48).
