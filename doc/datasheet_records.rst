@@ -3,7 +3,7 @@ Datasheet records
 
 BEICO holds VOUT at twice VREF (0.6 V) from VDD, driving 10 pF in parallel with 5 kOhm to
 VSSQ, with VREF fed through 1 kOhm from 0.3 V. The tables below are its datasheet figures from
-transistors, written by tools/datasheet_records.py (``make datasheet-records``) on commit 944eff1 with uncommitted changes to its inputs.
+transistors, written by tools/datasheet_records.py (``make datasheet-records``) on commit cd40e37.
 Each comes from ``signoff sim signoff/datasheet.toml BENCH --corner CORNER``, with beico_core
 extracted (parasitics "c") and beico_ref, beico_stage2 and beico_divider from their schematics.
 Every bench proves that the buffer is alive before it prints a figure, and a figure that a run

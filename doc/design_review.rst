@@ -82,8 +82,13 @@ requirement of the specification was eased for any of them.
    * - R10
      - The model's ground path misses the cascode's gds and the NCAS body term.
      - serious
-     - The model will carry gmb and gds of the cascode, the NCAS body term and both mirror sides.
-     - not built yet: the model bench and its row are listed in signoff/pending
+     - model/beico.va carries gmb and gds of the cascode, the NCAS diode's body term and the lower
+       devices' g_o on both mirror sides, fitted from block runs that drive VSS. The fitted gm / gds
+       of the output cascode is 8.5 to 13.8 over the five corners (make model-records, commit
+       cd40e37), under the plan's 30 as the netlist comment says; the block terminals define it
+       only loosely.
+     - model testbench, row model_agreement: 0.32 to 0.79 dB at the five corners
+       (``signoff run signoff/beico.toml``, commit 55f1f48)
    * - R11
      - VREF fed through 1 kOhm and 10 pF takes half the settling budget by itself.
      - minor
@@ -175,8 +180,9 @@ entry names another run.
    * - L1
      - Device probes into a drawn block void a run.
      - Row benches probe nets and undrawn blocks' devices only; stage-1 margins in
-       benches/headroom.sp, run with ``--schematic`` from benches/crossings.toml.
-     - ``signoff run signoff/beico.toml`` with the extracted core
+       benches/headroom.sp, run with ``--schematic`` from benches/crossings.toml. The model fits
+       from block terminal currents and the FB and PB levels.
+     - ``signoff run signoff/beico.toml`` with the extracted core, the model testbench included
    * - L2
      - 50 mV margins at both VSS offsets leave G no window at ff_hot.
      - The rows with VSS held decide; the margins are printed and the miss stays pending.

@@ -1,7 +1,7 @@
 Model records
 =============
 
-These records were made with ``make model-records`` on commit 944eff1 with uncommitted changes to its inputs. The model was fitted at each
+These records were made with ``make model-records`` on commit cd40e37. The model was fitted at each
 corner by the model testbench (``signoff sim signoff/beico.toml model``) from block runs with the
 extracted core, and each record below was then run on the fitted model with the receiver
 termination (10 pF in parallel with 5 kOhm) and VREF fed through 1 kOhm. The transistor rows come

@@ -57,7 +57,9 @@ is on VSS, because the substrate is shared with the logic.
 
 ## Results
 
-The figures below are from `signoff run signoff/beico.toml` on commit e179f25, 2026-12-25.
+The figures below are from `signoff run signoff/beico.toml` on commit 55f1f48, 2026-12-25, which
+ended SIGNOFF PASS with every planted fault caught. doc/datasheet.rst gives the same figures with
+the datasheet's own records and plots.
 beico_core is drawn: every whole-buffer bench simulates its extracted netlist (parasitics "c"),
 and beico_ref, beico_stage2 and beico_divider, which are not drawn, from their schematics with
 the wire-load estimates in spice/beico.spice. The column "netlist" says which. signoff labels these
@@ -78,10 +80,21 @@ rows "on the schematic" because three blocks are not drawn; the core in them is 
 | rejection, 1 MHz, VSS held -50 / +50 mV (dB) | at least 36 | 53.4 / 45.7 | 52.4 / 48.1 | 54.9 / 46.1 | 50.9 / 45.0 | 48.8 / 43.4 | extracted core |
 | ground rejection, 10 MHz (dB), stretch | at least 20 | 26.8 | 24.6 | 24.3 | 29.3 | 27.9 | extracted core |
 | 0.1 % settling of 200 mV (ns), stretch | at most 150 | 43 | 165 (missed) | 47 | 48 | 45 | extracted core |
+| model against transistors, rejection at 1 MHz (dB) | at most 3 | 0.45 | 0.62 | 0.79 | 0.32 | 0.59 | model and extracted core |
+| loop gain of the model (dB) | at least 45 | 56.0 | 54.7 | 52.9 | 57.1 | 53.3 | model |
+| phase margin of the model (deg) | at least 55 | 64.3 | 67.2 | 69.3 | 58.3 | 59.0 | model |
+| unity-gain frequency of the model (MHz) | at least 20 | 33.7 | 26.0 | 28.1 | 40.7 | 41.0 | model |
 
-The last three rows before the stretch rows with VSS held are the project's own, at the locked
-limits of loop gain and rejection. model_agreement is not measured: the Verilog-A model is not
-built (signoff/pending).
+The two rows with VSS held and the three rows on the model are the project's own, at the locked
+limits of the corresponding transistor rows.
+
+The Verilog-A model (model/beico.va) is fitted at each corner by the model testbench
+(benches/model.py, a command bench). It holds every block port of beico_cut at the closed-loop
+operating point, drives one port at a time (VSS among them) and fits the model's network to the
+blocks' terminal currents and the FB and PB levels, never to device probes. It then runs the
+model with the termination, and the transistor buffer's own 1 MHz ground rejection, and prints
+their difference. A planted fault that draws Cc at half its area moves the model's phase margin
+under 55 degrees at every corner.
 
 beico_core alone, from `signoff run signoff/beico_core.toml` on commit e179f25: DRC with zero
 errors, LVS match, extraction with parasitics "c", bounding box 9546 um2 (budget 10500 um2), and
@@ -109,8 +122,9 @@ same way.
 
 ## Using the project
 
-You need the tools that the machine provides: ngspice 45, KLayout, the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3 with NumPy, pytest and the klayout module, and the sign-off command `signoff`. The project needs `signoff`: it
+You need the tools that the machine provides: ngspice 45, OpenVAF, KLayout, the IHP SG13G2 PDK under
+`$PDK_ROOT`, Python 3 with NumPy, pytest and the klayout module (matplotlib for `make plots`), and
+the sign-off command `signoff`. The project needs `signoff`: it
 runs every testbench at every corner, holds each figure to the specification and plants the faults.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
@@ -119,25 +133,32 @@ failed is listed in `signoff/pending`.
 |---|---|
 | `make` | runs every testbench at the typical corner and prints its figures |
 | `make test` | runs the pytest suite, draws beico_core, runs layout/rules.py on it, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make model` | compiles model/beico.va with OpenVAF into build/model/beico.osdi |
 | `make layout` | draws beico_core with the kit's PCells: build/gds/beico_core.gds (not committed) and doc/beico_core.png |
 | `make rules` | the project's own LU.b and wide-metal spacing checks on the drawn core |
 | `make crossings` | the eight crossings at -50, 0 and +50 mV of VSS, written to doc/crossings.rst |
 | `make offset300` | offset over 300 samples at tt and ff_cold, written to doc/offset300.rst |
+| `make model-records` | the model fitted at the five corners, then its rejection from 1 kHz to 1 GHz, VSS steps, slew and output range, written to doc/model_records.rst |
+| `make datasheet-records` | the transistor datasheet testbenches (noise, VDD rejection, start-up ramps, short-circuit current), written to doc/datasheet_records.rst |
+| `make plots` | the datasheet plots in doc/plots/, from the records and a `signoff run` in build/ |
 | `signoff sim benches/crossings.toml headroom --schematic --corner CORNER` | the stage-1 Vds - Vds,sat margins, a design bench with device probes |
 | `signoff sim signoff/beico.toml BENCH --corner CORNER` | runs one testbench at one corner while you design |
 
-`make test` is the test command, and `.ci/run` calls it after installing what it uses.
+`make test` is the test command, and `.ci/run` calls it after installing what it uses. It runs
+`signoff run` on signoff/beico.toml, beico_core.toml, crossings.toml and datasheet.toml, the last
+holding the start-up row on 1 us and 10 us supply ramps.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
-| benches/ | ngspice testbenches of the specification's rows; liveness.sp, the liveness check that every deck includes; core_gain.sp, the core's own bench; headroom.sp, a design bench; crossings.toml, the crossings for `make crossings` |
+| benches/ | ngspice testbenches of the specification's rows; liveness.sp, the liveness check that every deck includes; model.py, the model testbench; core_gain.sp, the core's own bench; headroom.sp, a design bench; noise.sp, vdd_ac.sp, ramps.sp and short.sp, the datasheet testbenches; crossings.toml, the crossings for `make crossings` |
+| model/ | beico.va, the Verilog-A model |
 | layout/ | beico_core.py, the klayout.db script that draws the core; rules.py, the LU.b and wide-metal spacing checks |
-| tools/ | loop_gain.py, Middlebrook's double-injection loop gain; crossings.py and offset300.py, the long records |
+| tools/ | loop_gain.py, Middlebrook's double-injection loop gain; model_fit.py, the model's network and its fit; crossings.py, offset300.py, model_records.py and datasheet_records.py, the long records; plots.py, the datasheet plots |
 | tests/ | pytest tests of the tools and rule checks; tests/faults/ the planted faults |
-| signoff/ | beico.toml, beico_core.toml, crossings.toml, the locked beico.limits.toml and the pending list |
-| doc/ | design review, design notes, crossings and offset records, the layout plot |
+| signoff/ | beico.toml, beico_core.toml, crossings.toml, datasheet.toml, the locked beico.limits.toml and the pending list |
+| doc/ | the datasheet and its plots, design review, design notes, the crossings, offset, model and datasheet records, the layout plot |
 
-BEICO has no logic, so no digital flow runs.
+BEICO has no logic, so no OpenROAD flow or logic testbench runs.
