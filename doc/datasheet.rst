@@ -380,6 +380,17 @@ With VOUT shorted to VSSQ through 10 Ohm, BEICO sources its class-A load current
 10 us after the short is applied, when they have held within 1 % for 2 us (extracted, run B).
 Their effect on the devices' reliability was not simulated.
 
+Layout
+------
+
+.. image:: beico_core.png
+
+beico_core, the input pair, the mirror, the bias and Cc, is drawn with the kit's PCells in a
+bounding box of 9546 um2, with zero DRC errors and an LVS match (run F). VSSQ reaches only the NCAS
+diode's source and the decoupling capacitor and has no substrate tie. beico_ref, beico_stage2 and
+beico_divider are not drawn yet, and their figures above come from their schematics with wire-load
+estimates.
+
 The Verilog-A model
 -------------------
 
