@@ -41,8 +41,12 @@ pending:
 	@cat signoff/pending
 
 # draw beico_core: build/gds/beico_core.gds and doc/beico_core.png
+# The kit's PCell library writes its preprocessed modules under a fixed name in the temporary
+# folder, so two layout builds at once (the faults run in parallel) must each get a folder of their own.
 layout:
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/beico_core.py
+	scratch=$$(mktemp -d); status=0; \
+	TMPDIR=$$scratch KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/beico_core.py || status=$$?; \
+	rm -rf $$scratch; exit $$status
 
 # the project's own checks of LU.b and the wide-metal spacing rules on the drawn core
 rules: layout

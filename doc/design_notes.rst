@@ -185,6 +185,13 @@ a bench"). The core now has a bench of its own, core_gain, which feeds it from b
 beico_divider and beico_stage2 and holds the first-stage gain to the project's budget of 25 dB
 (28.7 dB at worst, ff_cold). Run: ``signoff run signoff/beico_core.toml``.
 
+With the fault ``cc_half_area`` added, two faults of signoff/beico.toml rebuilt the layout at the
+same time, and one build failed in the kit's PCell library ("No such file or directory:
+/tmp/rfpmosHV_code_pre.py"): the library writes each preprocessed PCell module under a fixed name in
+the temporary folder and removes it after loading, so two builds at once remove each other's file.
+``make layout`` now gives each build a temporary folder of its own (TMPDIR). Run: .ci/run on a
+clean clone, commit d7866b9 (SIGNOFF FAIL on faults, ncas_to_vss).
+
 Extracted capacitance of the drawn core
 ---------------------------------------
 Wire capacitance in the extracted netlist of beico_core (signoff run signoff/beico.toml on commit
