@@ -29,46 +29,54 @@ class Cut:
         return 20 * math.log10(abs(self.gain[0]))
 
 
-def read_cut(path):
-    """The frequency and the four complex vectors of one cut.
+def read_wrdata(path, names, least=LEAST_POINTS, error=LoopError):
+    """The frequency and the named complex vectors of an ngspice wrdata file.
 
-    The file is ngspice's wrdata with wr_singlescale and wr_vecnames: a header naming frequency and
-    va, vb, ia and ib, each complex vector as a real and an imaginary column. va and vb come from
-    the voltage injection (va on the driving side of the cut, vb on the loaded side, with the
-    source's positive terminal on the loaded side). ia and ib come from the current injection (ia
-    from the driving side into the junction, ib from the junction into the loaded side).
+    The file is written with wr_singlescale and wr_vecnames: a header naming frequency and each
+    vector twice, and each complex vector as a real and an imaginary column. Any fault in it raises
+    error.
     """
     path = Path(path)
     if not path.is_file():
-        raise LoopError(f"{path}: no such file")
+        raise error(f"{path}: no such file")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines:
-        raise LoopError(f"{path}: empty")
+        raise error(f"{path}: empty")
 
     header, rows = lines[0], lines[1:]
-    expected = ["frequency"] + [name for name in VECTORS for _ in (0, 1)]
+    expected = ["frequency"] + [name for name in names for _ in (0, 1)]
     if [word.lower() for word in header] != expected:
-        raise LoopError(f"{path}: header {' '.join(header)!r}, expected {' '.join(expected)!r}")
-    if len(rows) < LEAST_POINTS:
-        raise LoopError(f"{path}: {len(rows)} frequencies, at least {LEAST_POINTS} needed")
+        raise error(f"{path}: header {' '.join(header)!r}, expected {' '.join(expected)!r}")
+    if len(rows) < least:
+        raise error(f"{path}: {len(rows)} frequencies, at least {least} needed")
 
     table = []
     for row in rows:
         if len(row) != len(header):
-            raise LoopError(f"{path}: a row has {len(row)} columns: {' '.join(row)}")
+            raise error(f"{path}: a row has {len(row)} columns: {' '.join(row)}")
         try:
             table.append([float(word) for word in row])
-        except ValueError as error:
-            raise LoopError(f"{path}: {error}") from None
+        except ValueError as problem:
+            raise error(f"{path}: a row is not numeric ({problem})") from None
     table = np.array(table)
     if not np.all(np.isfinite(table)):
-        raise LoopError(f"{path}: a value is not finite")
+        raise error(f"{path}: a value is not finite")
 
     frequency = table[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise LoopError(f"{path}: frequencies must be positive and rising")
-    vectors = {name: table[:, 1 + 2 * n] + 1j * table[:, 2 + 2 * n] for n, name in enumerate(VECTORS)}
+        raise error(f"{path}: frequencies must be positive and rising")
+    vectors = {name: table[:, 1 + 2 * n] + 1j * table[:, 2 + 2 * n] for n, name in enumerate(names)}
     return frequency, vectors
+
+
+def read_cut(path):
+    """The frequency and the four complex vectors of one cut, from read_wrdata.
+
+    va and vb come from the voltage injection (va on the driving side of the cut, vb on the loaded
+    side, with the source's positive terminal on the loaded side). ia and ib come from the current
+    injection (ia from the driving side into the junction, ib from the junction into the loaded side).
+    """
+    return read_wrdata(path, VECTORS)
 
 
 def loop_gain(vectors):

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from loop_gain import read_wrdata
+
 # Terminals that the block testbench drives, in the order of its runs. The block testbench holds
 # every block port of beico_cut at its closed-loop operating point and drives one at a time: VSS,
 # VREF, VSENSE (through the divider to FB), the core's G, the second stage's G, VOUT, and last an
@@ -143,42 +145,21 @@ class Measurements:
 def read_runs(folder):
     """The block testbench's AC runs and DC records from a folder.
 
-    Each AC run is ngspice's wrdata with wr_singlescale and wr_vecnames in block_DRIVE.dat: a
-    header naming frequency and each response as a real and an imaginary column. The DC records
-    are lines 'name = value' in block_dc.txt.
+    Each AC run is ngspice's wrdata in block_DRIVE.dat, read by loop_gain.read_wrdata. The DC
+    records are lines 'name = value' in block_dc.txt.
     """
     folder = Path(folder)
     frequency = None
     responses = {}
     for drive in DRIVES:
         path = folder / f"block_{drive}.dat"
-        if not path.is_file():
-            raise FitError(f"{path}: no such file")
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-        if not lines:
-            raise FitError(f"{path}: empty")
-        header, rows = lines[0], lines[1:]
-        expected = ["frequency"] + [name for name in RESPONSES for _ in (0, 1)]
-        if [word.lower() for word in header] != expected:
-            raise FitError(f"{path}: header {' '.join(header)!r}, expected {' '.join(expected)!r}")
-        if len(rows) < LEAST_POINTS:
-            raise FitError(f"{path}: {len(rows)} frequencies, at least {LEAST_POINTS} needed")
-        try:
-            table = np.array([[float(word) for word in row] for row in rows])
-        except ValueError:
-            raise FitError(f"{path}: a row is not numeric") from None
-        if table.ndim != 2 or table.shape[1] != len(header):
-            raise FitError(f"{path}: rows of unequal length")
-        if not np.all(np.isfinite(table)):
-            raise FitError(f"{path}: a value is not finite")
+        found, vectors = read_wrdata(path, RESPONSES, LEAST_POINTS, FitError)
         if frequency is None:
-            frequency = table[:, 0]
-            if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-                raise FitError(f"{path}: frequencies are not rising and positive")
-        elif table.shape[0] != frequency.size or not np.allclose(table[:, 0], frequency):
+            frequency = found
+        elif found.size != frequency.size or not np.allclose(found, frequency):
             raise FitError(f"{path}: its frequencies differ from the other runs'")
-        for index, name in enumerate(RESPONSES):
-            responses[drive, name] = table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index]
+        for name, value in vectors.items():
+            responses[drive, name] = value
 
     path = folder / "block_dc.txt"
     if not path.is_file():
@@ -315,6 +296,15 @@ def rename(stamps, names):
     return [(kind, value, tuple(names.get(node, node) for node in where)) for kind, value, where in stamps]
 
 
+def node_voltages(matrix, held, injected):
+    """Every node's voltage over frequency: the first nodes held at the given voltages, the rest
+    solved with the given currents injected into them."""
+    count = held.shape[1]
+    free = injected - np.einsum("fij,fj->fi", matrix[:, count:, :count], held)
+    solved = np.linalg.solve(matrix[:, count:, count:], free[..., None])[..., 0]
+    return np.concatenate([held, solved], axis=1)
+
+
 BLOCK_HELD = ("vdd", "vss", "vref", "vsense", "g_core", "g_stage2", "vout")
 BLOCK_FREE = ("fb", "pb", "tail", "d", "xd", "x", "ncas", "gz")
 
@@ -323,18 +313,15 @@ def block_responses(p, frequency):
     """The model's responses in the block testbench, keyed as Measurements.responses."""
     nodes = BLOCK_HELD + BLOCK_FREE
     matrix = admittance(elements(p), nodes, frequency)
-    held = len(BLOCK_HELD)
-    inner = matrix[:, held:, held:]
     result = {}
     for drive in DRIVES:
-        voltage = np.zeros((len(frequency), len(nodes)), dtype=complex)
+        held = np.zeros((len(frequency), len(BLOCK_HELD)), dtype=complex)
+        injected = np.zeros((len(frequency), len(BLOCK_FREE)), dtype=complex)
         if drive == "pb":
-            injected = np.zeros((len(frequency), len(BLOCK_FREE)), dtype=complex)
             injected[:, BLOCK_FREE.index("pb")] = 1
         else:
-            voltage[:, BLOCK_HELD.index(drive)] = 1
-            injected = -np.einsum("fij,fj->fi", matrix[:, held:, :held], voltage[:, :held])
-        voltage[:, held:] = np.linalg.solve(inner, injected[..., None])[..., 0]
+            held[:, BLOCK_HELD.index(drive)] = 1
+        voltage = node_voltages(matrix, held, injected)
         current = np.einsum("fij,fj->fi", matrix, voltage)
         for name in ("g_core", "g_stage2", "vout", "vsense"):
             result[drive, f"i_{name}"] = current[:, nodes.index(name)]
@@ -358,12 +345,10 @@ def ground_rejection_db(p, frequency):
     """VSS to VOUT of the model in the buffer, as -20 log10 |VOUT / VSS|."""
     nodes = ("vdd", "vss", "vref", "vout", "g", "fb", "pb", "tail", "d", "xd", "x", "ncas", "gz")
     matrix = admittance(buffer_stamps(p), nodes, frequency)
-    held = 2
-    drive = np.zeros((len(frequency), held), dtype=complex)
-    drive[:, 1] = 1
-    injected = -np.einsum("fij,fj->fi", matrix[:, held:, :held], drive)
-    voltage = np.linalg.solve(matrix[:, held:, held:], injected[..., None])[..., 0]
-    return -20 * np.log10(np.abs(voltage[:, nodes.index("vout") - held]))
+    held = np.zeros((len(frequency), 2), dtype=complex)
+    held[:, 1] = 1
+    voltage = node_voltages(matrix, held, np.zeros((len(frequency), len(nodes) - 2), dtype=complex))
+    return -20 * np.log10(np.abs(voltage[:, nodes.index("vout")]))
 
 
 def closed_ground_response(responses, frequency):
