@@ -109,8 +109,9 @@ and 125 C, commit e179f25, extracted core). Offset over 300 samples is in doc/of
 (`make offset300`).
 
 The phase margin is the smaller of two double-injection cuts: between VOUT and VSENSE, which opens
-the divider loop, and at G, which opens the inner compensation loop as well. At tt these give 64.1
-and 66.3 degrees, and the gain margin is 25 dB.
+the divider loop, and at G, which opens the inner compensation loop as well. At tt these give 63.9
+and 73.1 degrees, and the gain margin is 23.8 dB (`signoff sim signoff/beico.toml loop --corner tt`
+on commit 5ab3a09).
 
 Every testbench first proves that the buffer is alive over a settled interval at the end of a
 transient from power-up: VOUT within 12 mV of 2 VREF (60 mV in the offset testbench), the reference
