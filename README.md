@@ -117,7 +117,8 @@ Every testbench first proves that the buffer is alive over a settled interval at
 transient from power-up: VOUT within 12 mV of 2 VREF (60 mV in the offset testbench), the reference
 current between 4 and 25 uA and the M2 current between 150 uA and 2.5 mA (100 uA in the settling
 testbench, where VOUT sits at 0.8 V). These windows span the five corners, where the reference
-runs from 6.1 uA (ss_cold) to 17.6 uA (ff_hot) and M2 from 266 uA to 1.05 mA. Without that proof it
+runs from 6.1 uA (ss_cold) to 17.6 uA (ff_hot) and M2 from 265 uA to 1.05 mA
+(`signoff sim signoff/beico.toml op` at the five corners on commit 05d4686). Without that proof it
 prints no figure. The ground and loop testbenches check the operating point of every AC run in the
 same way.
 
