@@ -7,7 +7,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
 .PHONY: all table test pytest layout model rules signoff pending crossings offset300 \
-        datasheet-records model-records plots clean
+        datasheet-records model-records plots load-range draws-ff-hot clean
 
 all: table
 
@@ -58,6 +58,14 @@ crossings: layout
 
 offset300: layout
 	$(PYTHON) tools/offset300.py
+
+# largest load capacitance for the locked phase margin at the five corners
+load-range: layout
+	$(PYTHON) tools/load_range.py
+
+# 100 mismatch draws at ff_hot with VSS held 50 mV above VSSQ
+draws-ff-hot: layout
+	$(PYTHON) tools/draws.py
 
 clean:
 	rm -rf build

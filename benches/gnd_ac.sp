@@ -3,6 +3,9 @@
 .include benches/liveness.sp
 .option keepopinfo
 .param vss_dc=0
+* VOUT window of the liveness check, widened to 60 mV for mismatch samples
+.param vout_window=12m
+.csparam vout_window={vout_window}
 
 * supplies, grounds and reference
 * VSS alone carries the AC drive, and vss_dc may hold it off VSSQ. VDD holds its DC value for the AC
@@ -29,7 +32,7 @@ let error = v(vout) - 2 * v(vref)
 
 * check the last 5 us
 let outside = time lt 15u
-let tran_alive = alive(error, reference, m2, outside)
+let tran_alive = alive_window(error, reference, m2, outside, vout_window)
 
 * run the AC at 1 and 10 MHz
 ac dec 1 1meg 10meg
@@ -39,7 +42,7 @@ setplot op1
 let op_error = v(vout) - 2 * v(vref)
 let op_reference = @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids]
 let op_m2 = @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
-let op_alive = alive_op(op_error, op_reference, op_m2)
+let op_alive = alive_op_window(op_error, op_reference, op_m2, vout_window)
 let op_vout = v(vout)
 let op_reference_ua = op_reference * 1e6
 let op_m2_ua = op_m2 * 1e6

@@ -3,6 +3,10 @@
 .include benches/liveness.sp
 .option keepopinfo
 .param vss_dc=0
+.param cload=10p
+* VOUT window of the liveness check, widened to 60 mV for mismatch samples
+.param vout_window=12m
+.csparam vout_window={vout_window}
 
 * supplies, grounds and reference
 * VSS may be held off VSSQ by vss_dc.
@@ -11,8 +15,8 @@ vss vss 0 {vss_dc}
 vref_source vref_source 0 0.3
 rref vref_source vref 1k
 
-* receiver termination
-cload vout 0 10p
+* receiver termination, with cload swept for the load range
+cload vout 0 {cload}
 rload vout 0 5k
 
 * cut between VOUT and VSENSE, which opens the divider loop
@@ -36,7 +40,7 @@ let error = v(vout) - 2 * v(vref)
 
 * check the last 5 us
 let outside = time lt 15u
-if not alive(error, reference, m2, outside)
+if not alive_window(error, reference, m2, outside, vout_window)
   set dead
   echo "transient: the buffer is not alive over the settled interval"
 end
@@ -59,7 +63,7 @@ foreach run 1 2 3 4
   let op_error = v(vout) - 2 * v(vref)
   let op_reference = @n.xdut.xref.xmn1.nsg13_lv_nmos[ids]
   let op_m2 = @n.xdut.xstage2.xm2.nsg13_lv_nmos[ids]
-  if not alive_op(op_error, op_reference, op_m2)
+  if not alive_op_window(op_error, op_reference, op_m2, vout_window)
     set dead
     let show_vout = v(vout)
     let show_reference = op_reference * 1e6

@@ -117,7 +117,7 @@ def table(path, columns):
 def signoff_sim(bench_name, tag):
     out = OUT / tag
     command = ["signoff", "sim", "signoff/beico.toml", bench_name, "--corner", ",".join(CORNERS), "-j", str(JOBS),
-               "--out", str(out)]
+               "--samples", "0", "--out", str(out)]
     print(" ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout.strip())
