@@ -18,11 +18,11 @@ xdut vdd vss 0 vref vout vout beico
 
 .control
 set pmos = ( po1 po2 po3 po4 pd1 pd2 pd3 pd4 )
-set nmos = ( mnd mno mcd mco )
+set nmos = ( mnd mno mcd mco msd mso )
 
 * save the probes
 save v(vout) v(vref) v(vss) v(vdd) @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
-save v(xdut.g) v(xdut.xbuffer.xcore.x) v(xdut.xbuffer.xcore.tail) v(xdut.xbuffer.xcore.ncas) v(xdut.xbuffer.xcore.xstage1.d) v(xdut.xbuffer.xcore.xstage1.xd)
+save v(xdut.g) v(xdut.xbuffer.xcore.x) v(xdut.xbuffer.xcore.tail) v(xdut.xbuffer.xcore.ncas) v(xdut.xbuffer.xcore.xstage1.d) v(xdut.xbuffer.xcore.xstage1.xd) v(xdut.xbuffer.xcore.xstage1.dg)
 foreach device $pmos
   save @n.xdut.xbuffer.xcore.xstage1.x{$device}.nsg13_lv_pmos[vds] @n.xdut.xbuffer.xcore.xstage1.x{$device}.nsg13_lv_pmos[vdss]
 end
@@ -73,6 +73,14 @@ foreach label m50 0 p50
       echo "margin_{$device}_vss_{$label}_mv = $&shown"
     end
 
+    * sum each side's margins below D and below G
+    * With D and G on VSS and X and XD on VSSQ, each sum must reach 100 mV for both margins of a side
+    * to stay positive with VSS held 50 mV either way.
+    let diode_sum = margin_mnd + margin_mcd
+    let output_sum = margin_mno + margin_mco
+    echo "diode_sum_vss_{$label}_mv = $&diode_sum"
+    echo "output_sum_vss_{$label}_mv = $&output_sum"
+
     * the second stage's two devices, printed only
     let margin_m2 = (@n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[vds][last] - @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[vdss][last]) * 1e3
     let margin_m2c = (@n.xdut.xbuffer.xstage2.xm2c.nsg13_lv_nmos[vds][last] - @n.xdut.xbuffer.xstage2.xm2c.nsg13_lv_nmos[vdss][last]) * 1e3
@@ -86,7 +94,8 @@ foreach label m50 0 p50
     let xd_mv = v(xdut.xbuffer.xcore.xstage1.xd)[last] * 1e3
     let tail_mv = v(xdut.xbuffer.xcore.tail)[last] * 1e3
     let ncas_mv = v(xdut.xbuffer.xcore.ncas)[last] * 1e3
-    foreach node g x d xd tail ncas
+    let dg_mv = (v(xdut.xbuffer.xcore.xstage1.dg)[last] - v(vss)[last]) * 1e3
+    foreach node g x d xd tail ncas dg
       let shown = {$node}_mv
       echo "{$node}_vss_{$label}_mv = $&shown"
     end

@@ -194,9 +194,44 @@ clean clone, commit d7866b9 (SIGNOFF FAIL on faults, ncas_to_vss).
 
 Extracted capacitance of the drawn core
 ---------------------------------------
-Wire capacitance in the extracted netlist of beico_core (signoff run signoff/beico.toml on commit
-e179f25, parasitics "c", summed over every capacitor on the net): X 69.0 fF, G 49.6 fF, FB 20.4 fF
-(12.1 fF of it to VDD), NCAS 104.0 fF (37.3 fF to VSS). The core's bounding box is 9546 um2.
+The table gives the wire capacitance of each net of the drawn core, summed over every capacitor on
+the net in the extracted netlist that signoff writes (build/signoff/beico_core/netlists/beico_core.spice).
+Junction and gate capacitances are in the transistor models and are not counted. Run:
+``signoff run signoff/beico_core.toml`` on 2026-12-25, working tree over commit 20c6074, parasitics
+"c". It ended SIGNOFF PASS with a bounding box of 10271 um2.
+
+====  ==========  ====================================
+Net   Wire (fF)   Largest parts (fF)
+====  ==========  ====================================
+X     68.5        VSS 33.4, XD 8.9, G 8.8, DG 8.3
+XD    62.2        VSS 29.3, DG 9.0, X 8.9, D 8.4
+D     57.1        NCAS 18.5, XD 8.4, TAIL 7.7, VSS 7.4
+G     58.7        NCAS 20.8, TAIL 9.4, VSS 8.8, X 8.8
+FB    21.2        VDD 10.3, VSSQ 4.4, TAIL 2.8, D 2.6
+NCAS  102.1       VSS 36.0, G 20.8, D 18.5, XD 6.2
+TAIL  52.0        VDD 18.0, G 9.4, D 7.7, PB 6.1
+DG    71.9        VSS 45.0, XD 9.0, X 8.3, D 3.3
+====  ==========  ====================================
+
+G carries 1.6 fF more than D, and X 6.2 fF more than XD. The rows give both sides of the mirror
+alike tracks, and X and XD change places from row to row, so the rows' wiring of X and XD differs by
+less than 1 fF. X's excess is Cc's connection, which XD has no counterpart for: X's trunk with Cc's
+top plate and strap carries 6.9 fF more than XD's trunk, 4.2 fF of it to VSS and 1.8 fF to VOUT.
+
+FB has 10.3 fF to VDD and 4.4 fF to VSSQ. Of the 10.3 fF, 9.6 fF is the gate poly of the four FB
+units over their own n-well; FB's track, trunk and risers add 0.7 fF to VDD and 3.5 fF to the VSSQ
+tracks that shield them (FB's track cut from its gates in a copy of the GDS and extracted alone).
+
+Magic extracts the body of the level-shift rppd as a node of its own, with 17.6 fF to VSS, which
+signoff ties to ground through 1e15 Ohm, so the simulated netlist leaves out about 18 fF on D and DG.
+
+Against the schematic core, the extracted core costs 1.1 to 1.7 dB of ground rejection at 1 MHz,
+1.7 to 2.4 deg of phase margin and 0.6 to 0.7 mV of VSS step peak over the five corners
+(``signoff sim signoff/beico.toml loop gnd_ac gnd_step --samples 0``, with and without
+``--schematic``, same tree and date). The largest parts at tt are the coupling of X and XD to DG in
+the lower-device rows (0.8 dB) and the wire capacitance of X and of G (about 1.2 deg each). The bias
+row keeps the 16 um unit of beico_ref, because folding it into 8 um fingers cost 3.4 dB of rejection
+at ff_hot.
 
 Verilog-A model fit
 -------------------
@@ -229,3 +264,74 @@ stage's G sweep, off by many decades at the operating point. Run: the model test
 
 With all four fixes the agreement with the transistors at 1 MHz is 0.32 to 0.79 dB over the five
 corners (``signoff sim signoff/beico.toml model``, extracted core, commit 55f1f48).
+
+Third round: headroom over mismatch with VSS held off VSSQ
+-----------------------------------------------------------
+The notes below come from ``signoff sim --schematic`` runs of copies of the tree with the sizes
+named, on 2026-12-25; the copies were not kept. Figures of the final circuit are from the runs
+that doc/ and the README name.
+
+The diode-side sum
+------------------
+With VSS held 50 mV above VSSQ at ff_hot, the lower mirror devices sat 33 mV in triode and
+rejection over 30 draws fell to 33.0 dB. On the diode side the two margins add up to
+Vgs3 - Vds,sat3 - Vds,sat4 from VSS, which was about 0 mV at ff_hot (D 440 mV, Vds,sat 287 mV and
+154 mV), where both margins need 100 mV between them. No size of the lower device reaches that at
+ff_hot: from 8 um by 0.8 um to 2 um by 0.8 um, Vgs - Vds,sat of the lower device runs from 150 to
+251 mV, and the narrow ones put D above the pair's reach. A resistor in series with the
+diode-side current cannot help either, because the cascode's drain and the lower devices' gate
+then sit at the same end of it. The gates are therefore taken from D through 26 kOhm that carries
+a current of its own (5 uA at tt, from a sink on NBIAS), so D sits I x R (0.135 V at tt, 0.21 V
+at ff_hot) above Vgs of the lower devices. Runs: benches/headroom.sp at the five corners, and
+device sweeps of the lower NMOS at the corner currents.
+
+A level-shift sink on one side only
+-----------------------------------
+The first level shift took its 5 uA from the diode side alone, with the output-side lower device
+10/9 wider to keep the mirror ratio. 1 MHz rejection at ff_hot fell from 51.2 to 30.5 dB with
+equal grounds. NBIAS is made from PB, and its gate-source voltage moved by about 3 % of a VSS
+swing because the reference sits on VSS, so the sink current moved with VSS and the mirror passed
+that motion to G.
+An equal sink now draws the same current from G, so its motion cancels in the mirror, and the lower
+devices and cascodes carry equal currents on both sides. Run: gnd_ac at ff_hot, with AC currents
+through zero-volt sources beside each stage-1 branch.
+
+D and G apart
+-------------
+With the level shift in place, rejection with VSS held +50 mV depended on the DC difference
+between G and D. With an ideal 0.10, 0.13, 0.16 and 0.19 V battery in place of the resistor at
+ff_hot (G - D = 93, 63, 33 and 3 mV), it gave 29.9, 32.5, 38.1 and 44.3 dB. Over 30 draws at
+ff_hot the rejection followed G - D with r = 0.96. Pair units 2 um long, cascodes 1.2 um long and
+a tail gate held still by an RC each left that slope about where it was. With M2 at 0.18 um, G -
+D spread over 50 to 80 mV across the corners, because M2's Vgs and the lower devices' Vgs plus
+I x R move apart with NMOS process. M2 at 0.3 um (76 um wide) keeps G - D within 16 mV from 1.08
+to 1.32 V and -40 to 125 C at every process and passive corner, and I x R was set by the
+resistor's length for G - D near 0 at the five corners. Runs: gnd_ac at ff_hot with VSS held
++50 mV, the headroom bench at the five corners and seventeen crossings.
+
+Loop gain with VSS held +50 mV at sf, 1.08 V, 125 C
+----------------------------------------------------
+With G and D raised for the lower stack, the loop gain with VSS held +50 mV fell to 43.0 dB at sf
+with typical passives at 1.08 V and 125 C, and to 43.4 dB at sf with bcs passives at 1.32 V and
+125 C. The pair's gds at G rises by half when VSS held +50 mV takes 50 mV of its Vsd margin
+(14.3 to 21.7 uS at ff_hot). Pair units 1.2 um long gave 0.4 dB, and a second-stage load of
+1.5 um long units 4.4 dB (45.8 to 50.2 dB at sf_hot_low). With 95 and then 118 such units, M2 fell
+below the 150 uA liveness window at ss_cold (132 uA with 118 units and VSS held +50 mV), because a
+1.5 um unit carries less current than the 16u/1u reference unit, more so when cold. 140 units give M2 258 uA at ss_cold and 0.68 mA at tt, at 1.17 mW. Runs: loop at
+sf_hot_low and sf_bcs_hot_high with vss_dc=0.05, op at ss_cold.
+
+Phase margin after the resize
+-----------------------------
+The larger mirror and the level shift took the phase margin at ff to 54 to 56 deg with the first
+speed-up capacitor (13.6 um square) and Cc of 27 um. The speed-up capacitor at 15.5 um gave
+2.8 deg, 17.5 um 2.4 deg more and 21 um 1.5 deg more, and Cc at 28.5 um 3.4 deg, for 64 deg and
+more at the five corners on the schematic with Cc at 30 um. Runs: loop at ff_cold and ff_hot.
+
+Margins that stay short
+-----------------------
+The tail PMOS keeps 41 mV of Vds - Vds,sat at ss_hot and 1 mV at ss with bcs passives, 1.08 V and
+125 C, where the pair's n-well on VDD lifts TAIL to 0.87 V. At ff with wcs passives, ff and fs at
+1.08 V and 125 C, and ff and fs with wcs passives at 1.32 V and 125 C, the diode-side sum is 74 to
+111 mV, so one of the lower device and the cascode leaves saturation with VSS held 50 mV off
+VSSQ. The rows there are recorded in doc/crossings.rst; the margins stay pending
+(``headroom_margins``).

@@ -23,7 +23,34 @@ CUT = 0.19
 TRACK_PITCH = 0.6
 TRUNK_PITCH = 0.8
 UNIT_GAP = 0.8
+RING_GAP = 0.8
+BAND_GAP = 0.4
+WELL_GAP = 1.0
 GRID = 0.005
+CENTROID_TOLERANCE = 0.005
+
+# Rows between two substrate ties span at most this height, so every N+ area lies within 18 um
+# of a tie (LU.b allows 20 um).
+TIE_SPAN = 36.0
+
+# input pair, ABBA BAAB
+PAIR = ["XPO1", "XPD1", "XPD2", "XPO2", "XPD3", "XPO3", "XPO4", "XPD4"]
+CASCODE_FINGERS = 8
+LOWER_FINGERS = 5
+
+# matched groups whose two sides must share one centroid
+MATCHED = [
+    (["XPO1", "XPO2", "XPO3", "XPO4"], ["XPD1", "XPD2", "XPD3", "XPD4"]),
+    (["XMNO"], ["XMND"]),
+    (["XMCO"], ["XMCD"]),
+]
+
+# Trunk columns from the rings outward. Nets in one column take separate heights: the pair's
+# nets above, the mirror's below. VSSQ comes first to keep the trunks off the rings. FB has VSSQ
+# on one side and nothing at its height on the other. X and XD have a column between them and a
+# quiet net (VSSQ, NCAS) on their other sides.
+TRUNKS = [["VSSQ"], ["FB", "X"], ["TAIL"], ["VREF", "XD"], ["NCAS"], ["G"], ["NBIAS"], ["D"], ["DG"]]
+TOP_PORTS = ["FB", "VREF", "VSSQ"]
 
 
 def snap(value):
@@ -86,6 +113,10 @@ def flatten(subcircuits, name, nets=None, devices=None):
                              **{key: si_to_um(value) for key, value in params.items() if key in ("w", "l")},
                              "ng": int(params.get("ng", "1"))}
     return devices
+
+
+def read_devices(paths=SPICE):
+    return flatten(read_subcircuits(paths), "beico_core")
 
 
 # Drawing primitives
@@ -213,24 +244,30 @@ class Row:
     def __init__(self, name, units, top, bottom, shields=()):
         self.name = name
         self.units = units
-        self.top = top
+        self.top = list(top)
         # a net that a unit uses and the floorplan gives no track takes one below the others
         self.bottom = list(bottom)
         for unit in units:
             for net in unit.nets.values():
-                if net not in top and net not in self.bottom:
+                if net not in self.top and net not in self.bottom:
                     self.bottom.append(net)
         self.shields = shields
         self.height_active = max(unit.finger for unit in units)
         self.below = 0.9 + TRACK_PITCH * (len(self.bottom) - 1) + PAD / 2 + 0.4
-        self.above = self.height_active + 0.9 + TRACK_PITCH * (len(top) - 1) + PAD / 2 + 0.4
+        self.above = self.height_active + 0.9 + TRACK_PITCH * (len(self.top) - 1) + PAD / 2 + 0.4
         self.width = sum(unit.slot for unit in units)
         self.kind = units[0].kind
+        if any(unit.kind != self.kind for unit in units):
+            raise ValueError(f"row {self.name} mixes PMOS and NMOS")
+
+    def tracks(self, base):
+        top = base + self.height_active
+        return ([(net, top + 0.9 + TRACK_PITCH * index) for index, net in enumerate(self.top)]
+                + [(net, base - 0.9 - TRACK_PITCH * index) for index, net in enumerate(self.bottom)])
 
     def track_y(self, base, net):
-        if net in self.top:
-            return base + self.height_active + 0.9 + TRACK_PITCH * self.top.index(net)
-        return base - 0.9 - TRACK_PITCH * self.bottom.index(net)
+        # a net with two tracks, such as a shield, joins its units on the one nearest them
+        return next(y for name, y in self.tracks(base) if name == net)
 
     def draw(self, canvas, left, base, pins):
         x = left
@@ -241,7 +278,7 @@ class Row:
                 ty = self.track_y(base, net)
                 canvas.box("Metal3", rx - PAD / 2, min(ry, ty) - PAD / 2, rx + PAD / 2, max(ry, ty) + PAD / 2)
                 canvas.via(rx, ty, 2, 3)
-                pins.setdefault(net, []).append((rx, ty))
+                pins.setdefault((net, ty), []).append(rx)
             x += unit.slot
         if self.kind == "pmos":
             canvas.box("pSD", left + 0.2, base - 0.3, left + self.width - 0.2, base + self.height_active + 0.3)
@@ -249,11 +286,13 @@ class Row:
 
 # Floorplan
 
-def interleave(first, second, count):
-    pattern = []
-    for index in range(2 * count):
-        pattern.append(first if index % 4 in (0, 3) else second)
-    return pattern
+def interleave(first, second, pieces, per_row):
+    names = []
+    for index in range(2 * pieces):
+        row, place = divmod(index, per_row)
+        lead = place % 4 in (0, 3)
+        names.append(first if lead == (row % 2 == 0) else second)
+    return [names[start:start + per_row] for start in range(0, len(names), per_row)]
 
 
 def unit_of(devices, name, fingers=None):
@@ -264,19 +303,14 @@ def unit_of(devices, name, fingers=None):
     return Unit(kind, finger, device["l"], fingers or device["ng"], source, drain, gate, name)
 
 
-def dummy_of(unit, rail):
-    return Unit(unit.kind, unit.finger, unit.length, unit.fingers, rail, rail, rail, unit.name + "_dummy")
-
-
-def cascode_split(fingers):
-    for pieces in (8, 6, 4, 10, 12, 3, 5, 2):
-        if fingers % pieces == 0:
-            return pieces
-    return 1
+def dummy_of(unit, rail, fingers=None):
+    return Unit(unit.kind, unit.finger, unit.length, fingers or unit.fingers, rail, rail, rail,
+                unit.name + "_dummy")
 
 
 def check_devices(devices):
-    expected = ["XMT", "XMF", "XMB", "XDEC", "XCC", "XMND", "XMNO", "XMCD", "XMCO"]
+    expected = ["XMT", "XMF", "XMFN", "XMNB", "XMB", "XDEC", "XCC", "XMND", "XMNO", "XMCD", "XMCO",
+                "XMSD", "XMSO", "XRLS", "XCLS"]
     expected += [f"XP{side}{index}" for side in "OD" for index in range(1, 5)]
     missing = sorted(set(expected) - set(devices))
     extra = sorted(set(devices) - set(expected))
@@ -285,166 +319,237 @@ def check_devices(devices):
     for name, device in devices.items():
         if device["model"] == "sg13_lv_pmos" and device["nets"][3] != "VDD":
             raise ValueError(f"{name}: PMOS body must be VDD, the pair's n-well")
-        if device["model"] == "sg13_lv_nmos" and device["nets"][3] != "VSS":
-            raise ValueError(f"{name}: NMOS body must be VSS, the substrate")
+        if device["model"] in ("sg13_lv_nmos", "rppd") and device["nets"][-1] != "VSS":
+            raise ValueError(f"{name}: the body must be VSS, the substrate")
         if device["model"] in ("sg13_lv_pmos", "sg13_lv_nmos") and device["ng"] < 1:
             raise ValueError(f"{name}: ng must be at least 1")
+    if devices["XRLS"]["model"] != "rppd" or devices["XCLS"]["model"] != "cap_cmim":
+        raise ValueError("XRLS must be an rppd and XCLS a cap_cmim")
+
+
+def matched_units(devices, first, second, fingers):
+    for name in (first, second):
+        if devices[name]["ng"] % fingers:
+            raise ValueError(f"{name}: {devices[name]['ng']} fingers do not split into units of {fingers}")
+    if devices[first]["ng"] != devices[second]["ng"] or devices[first]["w"] != devices[second]["w"]:
+        raise ValueError(f"{first} and {second} must match to be interleaved")
+    return interleave(first, second, devices[first]["ng"] // fingers, 4)
 
 
 def build_rows(devices):
-    tail = unit_of(devices, "XMT")
-    feed = unit_of(devices, "XMF")
-    rows = [Row("bias", [tail, feed], top=["PB"], bottom=["VDD", "TAIL", "NCAS"])]
+    rows = []
 
-    # input pair, ABBA over BAAB with end dummies
-    arrangement = [["XPO1", "XPD1", "XPD2", "XPO2"], ["XPD3", "XPO3", "XPO4", "XPD4"]]
-    for index, names in enumerate(arrangement):
-        units = [unit_of(devices, name) for name in names]
-        units = [dummy_of(units[0], "VDD")] + units + [dummy_of(units[0], "VDD")]
+    # Shield FB with a VSSQ track on each side, one empty track away to keep its capacitance low,
+    # and give D and G alike tracks either side of TAIL.
+    units = [unit_of(devices, name) for name in PAIR]
+    units = [dummy_of(units[0], "VDD")] + units + [dummy_of(units[0], "VDD")]
+    rows.append(Row("pair", units, top=["VSSQ", None, "FB", None, "VSSQ", "VREF"],
+                    bottom=["G", "TAIL", "D", "VDD"], shields=["VSSQ"]))
 
-        # keep FB nearest its gates with VDD between it and VREF, and give D and G alike tracks
-        bottom = ["G", "TAIL", "D"] if index == 0 else ["D", "TAIL", "G"]
-        rows.append(Row(f"pair{index + 1}", units, top=["FB", "VDD", "VREF"], bottom=bottom))
+    # Keep the 16 um finger of beico_ref's unit in every copy of PB: folded into two 8 um fingers,
+    # XMFN alone cost 2.2 dB of ground rejection at ff_hot and XMT 1.3 dB. Split the tail in two
+    # around the feeds, so that all three share a centre.
+    half = devices["XMT"]["ng"] // 2
+    units = [unit_of(devices, "XMT", half), unit_of(devices, "XMF"), unit_of(devices, "XMFN"),
+             unit_of(devices, "XMT", half)]
+    units = [dummy_of(units[1], "VDD")] + units + [dummy_of(units[1], "VDD")]
+    rows.append(Row("bias", units, top=["PB"], bottom=["VDD", "TAIL", "NCAS", "NBIAS"]))
 
-    # lower mirror, single fingers interleaved between dummies
-    lower_d = devices["XMND"]
-    lower_o = devices["XMNO"]
-    if lower_d["ng"] != lower_o["ng"] or lower_d["w"] != lower_o["w"]:
-        raise ValueError("XMND and XMNO must match to be interleaved")
-    units = []
-    for name in interleave("XMND", "XMNO", lower_d["ng"]):
-        units.append(unit_of(devices, name, fingers=1))
-    units = [dummy_of(units[0], "VSS")] + units + [dummy_of(units[0], "VSS")]
-    rows.append(Row("mirror", units, top=["D"], bottom=["VSS", "XD", "VSSQ", "X"], shields=["VSSQ"]))
+    # level-shift sinks either side of their diode, then the NCAS diode between dummies of its own
+    sinks = [unit_of(devices, name) for name in ("XMSD", "XMNB", "XMSO")]
+    diode = unit_of(devices, "XMB")
+    units = [dummy_of(sinks[0], "VSS")] + sinks + [dummy_of(sinks[0], "VSS")]
+    units += [dummy_of(diode, "VSS"), diode, dummy_of(diode, "VSS")]
+    rows.append(Row("sinks", units, top=["NBIAS"], bottom=["G", "VSS", "DG", "VSSQ", "NCAS"]))
 
-    # cascodes, interleaved in rows of four units
-    cascode_d = devices["XMCD"]
-    cascode_o = devices["XMCO"]
-    if cascode_d["ng"] != cascode_o["ng"] or cascode_d["w"] != cascode_o["w"]:
-        raise ValueError("XMCD and XMCO must match to be interleaved")
-    pieces = cascode_split(cascode_d["ng"])
-    fingers = cascode_d["ng"] // pieces
-    chunks = [["XMCD", "XMCO", "XMCO", "XMCD"] if index % 2 == 0 else ["XMCO", "XMCD", "XMCD", "XMCO"]
-              for index in range(pieces // 2)]
-    if pieces % 2:
-        chunks.append(["XMCD", "XMCO"])
-    for index, names in enumerate(chunks):
-        units = [unit_of(devices, name, fingers=fingers) for name in names]
-        if index == len(chunks) - 1:
-            units.append(unit_of(devices, "XMB"))
-        rows.append(Row(f"cascode{index + 1}", units, top=["D", "NCAS", "G"], bottom=["XD", "VSSQ", "X"],
-                        shields=["VSSQ"]))
+    # Interleave the cascodes and the lower mirror DOOD over ODDO. Swap XD and X from row to
+    # row, so that each meets the next row's tracks as often as the other.
+    for index, names in enumerate(matched_units(devices, "XMCD", "XMCO", CASCODE_FINGERS)):
+        units = [unit_of(devices, name, CASCODE_FINGERS) for name in names]
+        units = [dummy_of(units[0], "VSS", 2)] + units + [dummy_of(units[0], "VSS", 2)]
+        sources = ["XD", "VSS", "X"] if index % 2 == 0 else ["X", "VSS", "XD"]
+        rows.append(Row(f"cascode{index + 1}", units, top=["D", "NCAS", "G"], bottom=sources))
+    for index, names in enumerate(matched_units(devices, "XMND", "XMNO", LOWER_FINGERS)):
+        units = [unit_of(devices, name, LOWER_FINGERS) for name in names]
+        units = [dummy_of(units[0], "VSS", 2)] + units + [dummy_of(units[0], "VSS", 2)]
+        drains = ["XD", "VSS", "X"] if index % 2 == 0 else ["X", "VSS", "XD"]
+        rows.append(Row(f"lower{index + 1}", units, top=["DG"], bottom=drains))
     return rows
 
 
-def main():
-    devices = flatten(read_subcircuits(SPICE), "beico_core")
-    check_devices(devices)
-    rows = build_rows(devices)
+class Floorplan:
+    def __init__(self, rows):
+        pmos = [row for row in rows if row.kind == "pmos"]
+        nmos = [row for row in rows if row.kind == "nmos"]
+        if not pmos or not nmos or rows != pmos + nmos:
+            raise ValueError("the floorplan needs PMOS rows above NMOS rows")
+        self.rows = rows
 
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
-    top = layout.create_cell("beico_core")
-    canvas = Canvas(layout, top)
+        # rows share their right edge, where the trunks run
+        pmos_width = max(row.width for row in pmos)
+        nmos_width = max(row.width for row in nmos)
+        self.rows_right = max(pmos_width, nmos_width) + RING_GAP + 1.0 + 0.4
+        self.ntap_left = self.rows_right - pmos_width - RING_GAP - 1.0
+        self.ptap_left = self.rows_right - nmos_width - RING_GAP - 0.78
+        self.ring_right = self.rows_right + RING_GAP + 1.0
+        self.rails = {"VDD": (self.ntap_left + 0.5, self.ring_right - 0.5),
+                      "VSS": (self.ptap_left + 0.39, self.ring_right - 0.39)}
 
-    # rows share their right edge, where the trunks run
-    pmos_width = max(row.width for row in rows if row.kind == "pmos")
-    nmos_width = max(row.width for row in rows if row.kind == "nmos")
-    rows_right = max(pmos_width, nmos_width) + 1.6 + 1.0 + 0.4
-    ntap_left = rows_right - pmos_width - 1.6 - 1.0
-    ptap_left = rows_right - nmos_width - 1.6 - 0.78
-    ring_right = rows_right + 1.6 + 1.0
-    trunk_nets = ["G", "TAIL", "D", "XD", "VREF", "FB", "VSSQ", "NCAS", "X"]
-    trunk_x = {net: ring_right + 0.7 + index * TRUNK_PITCH for index, net in enumerate(trunk_nets)}
-    caps_left = ring_right + 0.7 + len(trunk_nets) * TRUNK_PITCH + 2.0
-    rails = {"VDD": ntap_left + 0.5, "VSS": ptap_left + 0.39}
+        # stack the rows from VDD down
+        self.nwell_top = 0.0
+        self.ntap_top = self.nwell_top - 0.5
+        cursor = self.ntap_top - 1.0 - BAND_GAP
+        self.places = []
+        self.ladders = []
+        since_tie = 0.0
+        for row in rows:
+            if row is nmos[0]:
+                self.ntap_bottom = cursor - BAND_GAP - 1.0
+                self.nwell_bottom = self.ntap_bottom - 0.5
+                self.ptap_top = self.nwell_bottom - WELL_GAP
+                cursor = self.ptap_top - 0.78 - BAND_GAP
 
-    # stack the rows from VDD down
-    pins = {}
-    reach = {}
-    nwell_top = 0.0
-    ntap_top = nwell_top - 0.5
-    cursor = ntap_top - 1.0 - 1.0
-    places = []
-    ladders = []
-    for row in rows:
-        if row.name == "mirror":
-            ntap_bottom = cursor - 2.0
-            nwell_bottom = ntap_bottom - 0.5
-            ptap_top = nwell_bottom - 2.5
-            cursor = ptap_top - 0.78 - 1.0
-            since_tie = 0.0
+            # add a substrate tie across the rows to keep every N+ area near one (LU.b)
+            if row.kind == "nmos":
+                if since_tie + row.above + row.below > TIE_SPAN:
+                    self.ladders.append(snap(cursor - 0.6 - 0.78))
+                    cursor -= 0.6 + 0.78 + 0.6
+                    since_tie = 0.0
+                since_tie += row.above + row.below
+            base = snap(cursor - row.above)
+            self.places.append((row, self.rows_right - row.width, base))
+            cursor = base - row.below
+        self.ptap_bottom = cursor - BAND_GAP - 0.78
 
-        # add a substrate tie across the rows to keep every N+ area within 20 um of one (LU.b)
-        if row.kind == "nmos":
-            if since_tie + row.above + row.below > 30.0:
-                ladders.append(snap(cursor - 0.6 - 0.78))
-                cursor -= 0.6 + 0.78 + 0.6
-                since_tie = 0.0
-            since_tie += row.above + row.below
-        base = snap(cursor - row.above)
-        places.append((row, base))
-        cursor = base - row.below
-    ptap_bottom = cursor - 1.0 - 0.78
+    def placements(self):
+        """Each unit as (name, fingers, left, right, finger centre height)."""
+        placed = []
+        for row, left, base in self.places:
+            x = left
+            for unit in row.units:
+                placed.append((unit.name, unit.fingers, x, x + unit.slot, base + unit.finger / 2))
+                x += unit.slot
+        return placed
 
-    for row, base in places:
-        row.draw(canvas, rows_right - row.width, base, pins)
 
-    # run each track out to its trunk or to its tie ring
-    for row, base in places:
-        for net in row.top + row.bottom:
-            y = row.track_y(base, net)
-            xs = [x for x, yy in pins.get(net, []) if abs(yy - y) < 1e-6]
+# Matching checks
+
+def check_matched(placed, first, second):
+    sides = []
+    for names in (first, second):
+        units = [(fingers, (left + right) / 2, y, left, right)
+                 for name, fingers, left, right, y in placed if name in names]
+        count = sum(fingers for fingers, *_ in units)
+        if not count:
+            raise ValueError(f"{' '.join(names)}: no unit drawn")
+        x = sum(fingers * centre for fingers, centre, *_ in units) / count
+        y = sum(fingers * height for fingers, _, height, *_ in units) / count
+        sides.append((count, x, y, units))
+    (count_a, xa, ya, units_a), (count_b, xb, yb, units_b) = sides
+    label = f"{'/'.join(first)} against {'/'.join(second)}"
+    if count_a != count_b:
+        raise ValueError(f"{label}: {count_a} and {count_b} fingers drawn")
+    if abs(xa - xb) > CENTROID_TOLERANCE or abs(ya - yb) > CENTROID_TOLERANCE:
+        raise ValueError(f"{label}: centroids differ by {xa - xb:.3f} um in x and {ya - yb:.3f} um in y")
+
+    # refuse an interleave that leans to one side of the span it covers
+    span = [edge for *_, left, right in units_a + units_b for edge in (left, right)]
+    middle = (min(span) + max(span)) / 2
+    if abs(xa - middle) > CENTROID_TOLERANCE:
+        raise ValueError(f"{label}: the common centroid lies {xa - middle:.3f} um off the middle of its span")
+    return xa, ya
+
+
+def check_floorplan(plan, devices):
+    placed = plan.placements()
+
+    # check every transistor is drawn whole
+    widths = {}
+    for row in plan.rows:
+        for unit in row.units:
+            if unit.name not in devices:
+                continue
+            if abs(unit.length - devices[unit.name]["l"]) > 1e-6:
+                raise ValueError(f"{unit.name}: drawn length {unit.length:.3f} um, "
+                                 f"netlist {devices[unit.name]['l']:.3f} um")
+            widths[unit.name] = widths.get(unit.name, 0.0) + unit.finger * unit.fingers
+    for name, device in devices.items():
+        if device["model"].startswith("sg13_lv_") and abs(widths.get(name, 0.0) - device["w"]) > 1e-6:
+            raise ValueError(f"{name}: {widths.get(name, 0.0):.2f} um drawn of {device['w']:.2f} um")
+
+    for first, second in MATCHED:
+        x, y = check_matched(placed, first, second)
+        print(f"matched {'/'.join(first)} and {'/'.join(second)}: common centroid at ({x:.3f}, {y:.3f}) um")
+
+
+# Wiring
+
+def run_tracks(canvas, plan, pins, trunk_x, reach):
+    for row, left, base in plan.places:
+        rail = "VDD" if row.kind == "pmos" else "VSS"
+        for net, y in row.tracks(base):
+            xs = list(pins.get((net, y), []))
             if net in row.shields:
-                xs.append(rows_right - row.width)
+                xs.append(left)
+
+            # leave out spare slots and tracks that no unit uses
+            if not xs:
+                continue
+            if net == rail:
+                tie_to_ring(canvas, plan.rails[rail], left + row.width / 2, xs, y)
+                continue
             if net in trunk_x:
                 xs.append(trunk_x[net])
                 canvas.via(trunk_x[net], y, 2, 3)
                 reach.setdefault(net, []).append(y)
-            elif net in rails:
-                xs.append(rails[net])
-                canvas.via(rails[net], y, 1, 2)
             elif net == "PB":
-                xs.append(ntap_left - 1.0)
-                canvas.label("Metal2", ntap_left - 1.0, y, "PB")
+                xs.append(plan.ntap_left - 1.0)
+                canvas.label("Metal2", plan.ntap_left - 1.0, y, "PB")
+            else:
+                raise RuntimeError(f"row {row.name}: net {net} has no trunk, rail or port")
             canvas.box("Metal2", min(xs) - PAD / 2, y - PAD / 2, max(xs) + PAD / 2, y + PAD / 2)
 
+
+def tie_to_ring(canvas, rails, middle, xs, y):
+    # tie each half of a rail track to its own side of the ring, so no rail runs the whole row
+    for side, rail_x in (([x for x in xs if x < middle], rails[0]), ([x for x in xs if x >= middle], rails[1])):
+        if side:
+            canvas.via(rail_x, y, 1, 2)
+            canvas.box("Metal2", min(side + [rail_x]) - PAD / 2, y - PAD / 2, max(side + [rail_x]) + PAD / 2,
+                       y + PAD / 2)
+
+
+def draw_trunks(canvas, trunk_x, reach):
+    for column in TRUNKS:
+        spans = []
+        for net in column:
+            if not reach.get(net):
+                raise RuntimeError(f"net {net} has a trunk but nothing reaches it")
+            low, high = min(reach[net]), max(reach[net])
+            x = trunk_x[net]
+            canvas.box("Metal3", x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2)
+            spans.append((low, high, net))
+
+        # refuse two nets that meet in one column
+        spans.sort()
+        for (_, high, net), (low, _, other) in zip(spans, spans[1:]):
+            if low - high < 1.0:
+                raise RuntimeError(f"trunks {net} and {other} share a column and overlap")
+
+
+# Rings, resistor and capacitors
+
+def draw_rings(canvas, plan):
     # n-well with its ring of ties
-    canvas.box("NWell", ntap_left - 0.5, nwell_top, ring_right + 0.5, nwell_bottom)
-    ring(canvas, "ntap1", ntap_left, ntap_bottom, ring_right, ntap_top, 1.0)
-    canvas.label("Metal1", (ntap_left + ring_right) / 2, ntap_top - 0.5, "VDD")
+    canvas.box("NWell", plan.ntap_left - 0.5, plan.nwell_top, plan.ring_right + 0.5, plan.nwell_bottom)
+    ring(canvas, "ntap1", plan.ntap_left, plan.ntap_bottom, plan.ring_right, plan.ntap_top, 1.0)
+    canvas.label("Metal1", (plan.ntap_left + plan.ring_right) / 2, plan.ntap_top - 0.5, "VDD")
 
-    # substrate ring
-    ring(canvas, "ptap1", ptap_left, ptap_bottom, ring_right, ptap_top, 0.78)
-    for y in ladders:
-        tie_strip(canvas, "ptap1", ptap_left, ring_right, y, 0.78)
-    canvas.label("Metal1", (ptap_left + ring_right) / 2, ptap_bottom + 0.39, "VSS")
-
-    # capacitors beside the quiet trunks, Cc lowest to keep X short
-    cap_cc = devices["XCC"]
-    cap_dec = devices["XDEC"]
-    cc_y = ptap_bottom + 0.6
-    dec_y = cc_y + cap_cc["l"] + 0.6 + 3.0 + 0.6
-    draw_cap(canvas, cap_cc, caps_left, cc_y, trunk_x, reach)
-    draw_cap(canvas, cap_dec, caps_left, dec_y, trunk_x, reach)
-    canvas.label("Metal5", caps_left + cap_cc["w"] / 2, cc_y - 0.3, "VOUT")
-
-    # bring VSSQ up beside FB
-    reach["VSSQ"].append(max(reach["FB"]))
-
-    # draw the trunks and label the ports on them
-    for net, x in trunk_x.items():
-        if not reach.get(net):
-            raise RuntimeError(f"net {net} has a trunk but nothing reaches it")
-        canvas.box("Metal3", x - PAD / 2, min(reach[net]) - PAD / 2, x + PAD / 2, max(reach[net]) + PAD / 2)
-    for net in ("G", "VREF", "FB", "VSSQ"):
-        canvas.label("Metal3", trunk_x[net], max(reach[net]), net)
-
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    layout.write(GDS)
-    print(f"wrote {GDS}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
-    save_picture()
+    # substrate ring with its ladders
+    ring(canvas, "ptap1", plan.ptap_left, plan.ptap_bottom, plan.ring_right, plan.ptap_top, 0.78)
+    for y in plan.ladders:
+        tie_strip(canvas, "ptap1", plan.ptap_left, plan.ring_right, y, 0.78)
+    canvas.label("Metal1", (plan.ptap_left + plan.ring_right) / 2, plan.ptap_bottom + 0.39, "VSS")
 
 
 def ring(canvas, tap, x1, y1, x2, y2, width):
@@ -463,6 +568,21 @@ def tie_strip(canvas, tap, x1, x2, y, width):
     canvas.box("Metal1", x1, y, x2, y + width)
     if tap == "ptap1":
         canvas.box("pSD", x1 - 0.03, y - 0.03, x2 + 0.03, y + width + 0.03)
+
+
+def draw_resistor(canvas, resistor, left, top, trunk_x, reach):
+    # Draw it straight, because a bent rppd extracts longer than its PCell's l.
+    width, length = resistor["w"], resistor["l"]
+    bottom = top - 0.28 - length
+    canvas.place("rppd", {"w": um(width), "l": um(length), "b": 0}, left, bottom)
+
+    # join the first net at the top contact and the second at the bottom one
+    x = left + width / 2
+    for net, y in zip(resistor["nets"][:2], (bottom + length + 0.28, bottom - 0.28)):
+        canvas.via(x, y, 1, 2)
+        canvas.via(trunk_x[net], y, 2, 3)
+        canvas.box("Metal2", trunk_x[net] - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        reach.setdefault(net, []).append(y)
 
 
 def draw_cap(canvas, cap, left, bottom, trunk_x, reach):
@@ -487,6 +607,64 @@ def draw_cap(canvas, cap, left, bottom, trunk_x, reach):
         reach.setdefault(bottom_net, []).append(y)
 
 
+def main():
+    devices = read_devices()
+    check_devices(devices)
+    plan = Floorplan(build_rows(devices))
+    check_floorplan(plan, devices)
+
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    top = layout.create_cell("beico_core")
+    canvas = Canvas(layout, top)
+
+    trunk_x = {net: plan.ring_right + 0.7 + index * TRUNK_PITCH
+               for index, column in enumerate(TRUNKS) for net in column}
+    columns_right = plan.ring_right + 0.7 + (len(TRUNKS) - 1) * TRUNK_PITCH
+    reach = {}
+
+    # draw the rows and run their tracks out
+    pins = {}
+    for row, left, base in plan.places:
+        row.draw(canvas, left, base, pins)
+    run_tracks(canvas, plan, pins, trunk_x, reach)
+    draw_rings(canvas, plan)
+
+    # level-shift resistor beside the last trunk, the length of the core
+    resistor = devices["XRLS"]
+    resistor_left = columns_right + 0.8
+    draw_resistor(canvas, resistor, resistor_left, plan.nwell_top - 1.3, trunk_x, reach)
+
+    # capacitors beside the resistor, Cc lowest to keep X short
+    caps_left = resistor_left + resistor["w"] + 1.6
+    cursor = plan.nwell_top
+    for name in ("XDEC", "XCLS", "XCC"):
+        cap = devices[name]
+        bottom = cursor - 0.6 - cap["l"]
+        draw_cap(canvas, cap, caps_left, bottom, trunk_x, reach)
+        cursor = bottom - 0.6 - 1.0
+        if name == "XCC":
+            canvas.label("Metal5", caps_left + cap["w"] / 2, bottom - 0.3, cap["nets"][1])
+
+    # bring FB, VREF and VSSQ out side by side at the top edge, the side for the divider
+    for net in TOP_PORTS:
+        if net not in reach:
+            raise RuntimeError(f"port {net} reaches no device")
+        reach[net].append(plan.nwell_top - PAD / 2)
+
+    # draw the trunks and label the ports on them
+    draw_trunks(canvas, trunk_x, reach)
+    for net in TOP_PORTS + ["G"]:
+        canvas.label("Metal3", trunk_x[net], max(reach[net]), net)
+
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    layout.write(GDS)
+    box = top.dbbox()
+    print(f"wrote {GDS}, {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+    save_picture()
+
+
 # doc/beico_core.png is generated here and committed with this script
 def save_picture():
     view = pya.LayoutView()
@@ -498,4 +676,5 @@ def save_picture():
     print(f"wrote {PNG}")
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -16,8 +16,9 @@ xtop4 top3 FB VSS rppd w=2u l=19.1u b=0
 xdummy2 VSS VSS VSS rppd w=2u l=19.1u b=0
 
 * FB pole cancellation
-* Sized so that R_top C_top equals R_bottom C_FB with about 0.2 pF of input gates on FB. The bottom
-* plate goes to VSENSE, a low-impedance node, to keep its substrate parasitic off FB.
-xspeedup FB VSENSE cap_cmim w=12.6u l=12.6u
+* Sized so that R_top C_top equals R_bottom C_FB with the input gates and their wiring on FB; 21 um
+* gave 1.5 deg more phase margin at ff_hot than 19 um. The bottom plate goes to VSENSE, a
+* low-impedance node, to keep its substrate parasitic off FB.
+xspeedup FB VSENSE cap_cmim w=21u l=21u
 
 .ends beico_divider

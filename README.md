@@ -14,10 +14,20 @@ source returns to VSSQ, so X follows the quiet ground while G follows VSS togeth
 the second-stage transistor M2. This NCAS diode is what sets BEICO apart from a Miller-compensated
 buffer, whose capacitor ties G to the output and lets ground bounce through.
 
-The second stage is a cascoded NMOS common-source device M2 with a PMOS current-source load. The
-cascode keeps M2's own output conductance off VOUT, where it was the main path from VSS at 1 MHz,
-and its gate NC2 is biased from one PB unit into a stack that returns to VSS, so that it follows
-M2's source ground.
+Because X and the mirror's diode-side source XD follow VSSQ while D, G and the lower mirror devices
+follow VSS, a lasting 50 mV offset between the grounds moves 50 mV of headroom from one device of a
+stack to the other. The mirror's lower devices therefore take their gates from D through a level
+shift: 26 kOhm of rppd that carries 5 uA of its own (at tt) to a sink on VSS, bypassed by 0.5 pF.
+D then sits about 0.14 V (0.21 V at ff_hot) above the lower devices' Vgs, so that both the lower
+device and the cascode below D keep their Vds with VSS held 50 mV either way. An equal sink draws
+the same current from G, so that the sink current's own motion and mismatch cancel in the mirror.
+M2 is 0.3 um long, so that its Vgs, and with it G, tracks D over the corners (within 16 mV), which
+keeps the two sides of the pair and of the mirror alike when VSS is held off VSSQ.
+
+The second stage is a cascoded NMOS common-source device M2 with a PMOS current-source load of
+1.5 um long units. The cascode keeps M2's own output conductance off VOUT, where it was the main path
+from VSS at 1 MHz, and its gate NC2 is biased from one PB unit into a stack that returns to VSS, so
+that it follows M2's source ground.
 
 Two networks support it. The inner loop through Cc and the cascode is damped by 1 pF in series with
 1.5 kOhm from G to VSS, which keeps G on its own ground and adds a zero near 100 MHz. NCAS is held
@@ -28,8 +38,9 @@ fast VSS edge.
             VDD ──────┬──────────────┬────────────────────┬──────────
                       │              │                    │
                  beico_ref      beico_bias            beico_stage2
-                 beta multiplier  tail 100 uA         PMOS load 69 units
+                 beta multiplier  tail 100 uA         PMOS load 140 units
                  PB ─────────────►  NCAS diode ─► VSSQ    │
+                                    level-shift sinks     │
                                      │ TAIL               ├──── VOUT ──┬── 10 pF ∥ 5 kOhm ── VSSQ
       VREF ──1 kOhm──► beico_stage1  │                    │            │
                        PMOS pair ◄───┘             G ──► M2 (source VSS)
@@ -47,8 +58,8 @@ fast VSS edge.
 | beico_cut | spice/beico.spice | as beico, with G_CORE G_STAGE2 | the same buffer with G brought out on both sides, for the loop testbench |
 | beico_ref | spice/beico_ref.spice | VDD VSS PB | self-biased beta-multiplier current reference with start-up |
 | beico_core | spice/beico_core.spice | VDD VSS VSSQ PB VREF FB G VOUT | beico_bias, beico_stage1 and Cc |
-| beico_bias | spice/beico_bias.spice | VDD VSS VSSQ PB TAIL NCAS | tail current and the NCAS diode to VSSQ |
-| beico_stage1 | spice/beico_stage1.spice | VDD VSS TAIL VREF FB NCAS G X | PMOS pair and wide-swing cascoded NMOS mirror |
+| beico_bias | spice/beico_bias.spice | VDD VSS VSSQ PB TAIL NCAS NBIAS | tail current, the NCAS diode to VSSQ and the level-shift sink bias |
+| beico_stage1 | spice/beico_stage1.spice | VDD VSS TAIL VREF FB NCAS NBIAS G X | PMOS pair and wide-swing cascoded NMOS mirror with its level shift and sinks |
 | beico_stage2 | spice/beico_stage2.spice | VDD VSS PB G VOUT | class-A cascoded NMOS stage with PMOS load, the cascode bias and the G damping network |
 | beico_divider | spice/beico_divider.spice | VSENSE FB VSSQ VSS | matched rppd divider with its speed-up capacitor |
 
@@ -140,6 +151,8 @@ failed is listed in `signoff/pending`.
 | `make rules` | the project's own LU.b and wide-metal spacing checks on the drawn core |
 | `make crossings` | the eight crossings at -50, 0 and +50 mV of VSS, written to doc/crossings.rst |
 | `make offset300` | offset over 300 samples at tt and ff_cold, written to doc/offset300.rst |
+| `make load-range` | the largest load capacitance, with 5 kOhm, that keeps 55 degrees of phase margin at each of the five corners, written to doc/load_range.rst |
+| `make draws-ff-hot` | 100 mismatch draws of gnd_ac and loop at ff_hot with VSS held +50 mV, written to doc/draws_ff_hot.rst |
 | `make model-records` | the model fitted at the five corners, then its rejection from 1 kHz to 1 GHz, VSS steps, slew and output range, written to doc/model_records.rst |
 | `make datasheet-records` | the transistor datasheet testbenches (noise, VDD rejection, start-up ramps, short-circuit current), written to doc/datasheet_records.rst |
 | `make plots` | the datasheet plots in doc/plots/, from the records and a `signoff run` in build/ |
