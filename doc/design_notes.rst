@@ -265,6 +265,24 @@ stage's G sweep, off by many decades at the operating point. Run: the model test
 With all four fixes the agreement with the transistors at 1 MHz is 0.32 to 0.79 dB over the five
 corners (``signoff sim signoff/beico.toml model``, extracted core, commit 55f1f48).
 
+The planted fault cc_half_area (Cc drawn 21.2 um square) went uncaught after the first stage's
+redesign: the fit left 0.133, 0.171, 0.155 and 0.135 of rms error on the half-Cc circuit's block
+responses at tt, ss_hot, ff_cold and ff_hot, above the 0.1 at which the testbench refuses the
+model, so the model rows gave no figure there, which is no catch. The second stage's own input
+response, which Cc does not touch, was off by 0.35 where the nominal fit leaves 0.07, so the fit
+had ended in another minimum. Two causes: Cc's starting value was read at 1 kHz, where the lower
+devices and the mirror's paths take 0.3 to 0.6 pF of Cc's current (0.014 pF read for about
+0.68 pF at ff_hot), and the joined VSS-to-VOUT target pulled at the second stage before the block
+responses had placed it. The fit now runs six fixed paths (Cc read at 1 kHz or at 3 MHz, where
+the cascode's source takes Cc's whole current; from the start with the joined target, or after a
+first fit on the block responses alone, or on the second stage alone) and keeps the one with the
+least error on the block responses. The half-Cc circuit then fits at 0.064 to 0.071 and the
+model's phase margin is 40.0 to 51.4 deg at the five corners, against 38.0 to 48.8 deg for its
+transistors; the nominal circuit fits at 0.066 to 0.082 with the same 1 MHz rejection as before.
+Runs: ``signoff sim signoff/beico.toml model`` and ``loop`` at the five corners on a copy of
+commit 4afb6b3 with the fault's patch, and the model fit on the nominal circuit's block runs from
+the same commit.
+
 Third round: headroom over mismatch with VSS held off VSSQ
 -----------------------------------------------------------
 The notes below come from ``signoff sim --schematic`` runs of copies of the tree with the sizes

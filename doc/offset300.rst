@@ -2,7 +2,7 @@ Offset over 300 samples
 =======================
 
 Written by tools/offset300.py (``make offset300``) from ``signoff sim signoff/beico.toml
-offset --samples 300`` on commit 0eeddcb, extracted core, schematic mismatch. The plan's
+offset --samples 300`` on commit 4afb6b3 with uncommitted changes to its inputs, extracted core, schematic mismatch. The plan's
 budget is 1.8 mV of sigma; the specification's row is 3 mV over 30 samples.
 
 .. list-table::
@@ -13,10 +13,10 @@ budget is 1.8 mV of sigma; the specification's row is 3 mV over 30 samples.
      - samples
      - plan budget
    * - tt
-     - 2.188
+     - 1.327
      - 300
-     - missed
+     - met
    * - ff_cold
-     - 2.321
+     - 1.407
      - 300
-     - missed
+     - met

@@ -67,14 +67,15 @@ def test_fit_gives_the_ground_rejection_of_the_circuit(fitted, known):
     assert model_fit.ground_rejection_db(p, [1e6])[0] == pytest.approx(truth, abs=0.5)
 
 
-def test_joined_blocks_match_the_joined_network():
+def test_joined_blocks_match_the_joined_network(monkeypatch):
     # VSS to VOUT from the block responses joined by port algebra, against the same network with its
-    # nodes joined; VREF's 1 kOhm feed, which the block runs hold, is the only difference and is
-    # worth under 0.1 dB
+    # nodes joined. The block runs hold VREF, so the network's VREF feed is shorted here and the two
+    # must agree to rounding.
+    monkeypatch.setitem(model_fit.LOAD, "r_ref", 1e-9)
     p = model_fit.PARAMETERS
     frequency = np.array([1e4, 1e6, 1e7])
     ports = model_fit.closed_ground_response(model_fit.block_responses(p, frequency), frequency)
-    assert -20 * np.log10(np.abs(ports)) == pytest.approx(model_fit.ground_rejection_db(p, frequency), abs=0.1)
+    assert -20 * np.log10(np.abs(ports)) == pytest.approx(model_fit.ground_rejection_db(p, frequency), abs=1e-3)
 
 
 def test_swapped_pair_sign_fails(known, tmp_path):

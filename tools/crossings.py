@@ -54,7 +54,10 @@ def run(bench, extra, tag, crossings, jobs):
                "--samples", "0", "--out", str(out)] + extra
     print(" ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
+    # signoff sim exits 1 when a row is missed at a crossing, power too, which the specification
+    # states at tt alone; the record judges the figures itself, and a run that printed no figure
+    # fails when its table is written. Any other exit code is a failure here.
+    if result.returncode not in (0, 1) or (result.returncode == 1 and "missed" not in result.stdout):
         sys.exit(f"{tag}: signoff sim exited {result.returncode}\n{result.stdout}\n{result.stderr}")
     return out / "spec" / bench
 
@@ -141,7 +144,8 @@ def main():
            "1.08 V and 125 C; ff with bcs passives at 1.08 V and 125 C; ss with wcs passives at 1.32 V",
            "and -40 C; ss devices with bcs passives and ff devices with wcs passives at 1.08 V and 125 C;",
            "every process at 1.32 V and 125 C with wcs and with bcs passives, except ff with bcs passives,",
-           "which is the specification's ff_hot corner.",
+           "which is the specification's ff_hot corner. Power is recorded and not marked, because the",
+           "specification states it at tt alone.",
            ""]
     if options.crossings:
         doc[-1:] = [f"A trial run at {', '.join(crossings)} only.", ""]

@@ -388,16 +388,22 @@ def weights(measured, frequency):
     return band, scales
 
 
-def starting_values(measured, frequency):
-    """Starting parameters, with the few that one response sets alone taken from it."""
+def starting_values(measured, frequency, cc_at=None):
+    """Starting parameters, with the few that one response sets alone taken from it.
+
+    Cc comes from the core's G current per volt of VOUT, at the lowest frequency or at cc_at. At
+    1 MHz and above the cascode's source is the lowest impedance at X, so Cc's whole current reaches
+    G; at 1 kHz the lower devices' conductance and the mirror's paths take part of it, by 0.3 to
+    0.6 pF in the block runs, more than half of a halved Cc."""
     p = dict(PARAMETERS)
 
-    def at(key):
-        return measured[key][0]
+    def at(key, k=0):
+        return measured[key][k]
 
     p["gm1"] = abs(at(("vref", "i_g_core")).real)
     p["gm2"] = abs(at(("g_stage2", "i_vout")).real)
-    p["cc"] = abs(at(("vout", "i_g_core")).imag) / (2 * math.pi * frequency[0])
+    k = 0 if cc_at is None else int(np.argmin(np.abs(np.log(np.asarray(frequency) / cc_at))))
+    p["cc"] = abs(at(("vout", "i_g_core"), k).imag) / (2 * math.pi * frequency[k])
     ratio = abs(at(("vsense", "v_fb")).real)
     total = 1 / abs(at(("vsense", "i_vsense")).real)
     p["r_bottom"] = ratio * total
@@ -439,28 +445,31 @@ def residuals(p, measurements, band, scales, start, names, closed=None):
     return np.concatenate(parts)
 
 
-def fit(measurements, iterations=60, report=print):
-    """Levenberg-Marquardt on the model's block responses. Returns (parameters, rms relative error),
-    and fails when that error is LARGEST_RMS or more."""
-    frequency = measurements.frequency
-    if frequency[0] > FIT_BAND[0] * 1.01 or frequency[-1] < FIT_BAND[1] * 0.99:
-        raise FitError(f"the runs span {frequency[0]:g} to {frequency[-1]:g} Hz, the fit needs "
-                       f"{FIT_BAND[0]:g} to {FIT_BAND[1]:g} Hz")
-    band, scales = weights(measurements.responses, frequency)
-    start = starting_values(measurements.responses, frequency)
-    for name in ("gm1", "gm2", "cc", "r_top", "r_bottom", "g_ref"):
-        if not start[name] > 0 or not math.isfinite(start[name]):
-            raise FitError(f"the block responses give no usable starting {name} ({start[name]:g})")
-    names = [name for name in PARAMETERS if name not in HELD]
-    vector = to_vector(start, names)
+# The fit's paths, each from one starting point, tried in this order; the one that leaves the least
+# rms error on the block responses is kept. The fit has several minima: a start that is far off in
+# Cc, or the joined target pulling at the second stage before the block responses have placed it,
+# can end in one that leaves 0.1 to 0.3 of rms error where another path leaves 0.07. Each path is a
+# fixed sequence of Levenberg-Marquardt runs, so the fit is the same on every run.
+#   cc_at: frequency for Cc's starting value (None: the lowest)
+#   steps: "stage2" the second stage's parameters alone on its own drive, "blocks" every parameter
+#          on the block responses alone, "joined" every parameter with the joined target too
+FIT_PATHS = (
+    (None, ("joined",)),
+    (3e6, ("joined",)),
+    (None, ("blocks", "joined")),
+    (3e6, ("blocks", "joined")),
+    (None, ("stage2", "joined")),
+    (3e6, ("stage2", "joined")),
+)
+STAGE2 = ("gm2", "g_o2", "g_load", "gm3", "c_g2", "r_z", "c_z", "c_gd2", "c_out", "c_gd3", "c_cc_plate")
 
-    inside = measurements.frequency[band]
-    where = (inside >= CLOSED_BAND[0]) & (inside <= CLOSED_BAND[1])
-    measured = {key: value[band] for key, value in measurements.responses.items()}
-    closed = (where, closed_ground_response(measured, inside)[where])
+
+def levenberg_marquardt(measurements, band, scales, prior, p, names, closed, iterations, report):
+    """Levenberg-Marquardt on the named parameters from p, the others held; returns the parameters."""
+    vector = to_vector(p, names)
 
     def cost_of(vector):
-        r = residuals(from_vector(vector, names, start), measurements, band, scales, start, names, closed)
+        r = residuals(from_vector(vector, names, p), measurements, band, scales, prior, names, closed)
         return r, float(r @ r)
 
     r, cost = cost_of(vector)
@@ -493,12 +502,57 @@ def fit(measurements, iterations=60, report=print):
             damping *= 4
         if not improved or relative < 1e-7:
             break
-        if iteration % 10 == 0:
+        if iteration % 20 == 0:
             report(f"fit: iteration {iteration}, cost {cost:.4g}")
-    p = from_vector(vector, names, start)
+    return from_vector(vector, names, p)
+
+
+def fit(measurements, iterations=60, report=print):
+    """Levenberg-Marquardt on the model's block responses along each of FIT_PATHS. Returns the
+    parameters of the path with the least rms relative error on the block responses, and that
+    error, and fails when it is LARGEST_RMS or more."""
+    frequency = measurements.frequency
+    if frequency[0] > FIT_BAND[0] * 1.01 or frequency[-1] < FIT_BAND[1] * 0.99:
+        raise FitError(f"the runs span {frequency[0]:g} to {frequency[-1]:g} Hz, the fit needs "
+                       f"{FIT_BAND[0]:g} to {FIT_BAND[1]:g} Hz")
+    band, scales = weights(measurements.responses, frequency)
+    prior = starting_values(measurements.responses, frequency)
+    for name in ("gm1", "gm2", "cc", "r_top", "r_bottom", "g_ref"):
+        if not prior[name] > 0 or not math.isfinite(prior[name]):
+            raise FitError(f"the block responses give no usable starting {name} ({prior[name]:g})")
+    names = [name for name in PARAMETERS if name not in HELD]
+
+    inside = measurements.frequency[band]
+    where = (inside >= CLOSED_BAND[0]) & (inside <= CLOSED_BAND[1])
+    measured = {key: value[band] for key, value in measurements.responses.items()}
+    closed = (where, closed_ground_response(measured, inside)[where])
+    stage2_band, stage2_scales = band, {key: scales[key] for key in scales if key[0] == "g_stage2"}
     count = sum(scale[band].size for scale in scales.values()) * 2
-    data_part = residuals(p, measurements, band, scales, start, [])
-    rms = math.sqrt(float(data_part @ data_part) / count)
+
+    def block_rms(p):
+        data_part = residuals(p, measurements, band, scales, prior, [])
+        return math.sqrt(float(data_part @ data_part) / count)
+
+    best = None
+    for cc_at, steps in FIT_PATHS:
+        p = starting_values(measurements.responses, frequency, cc_at)
+        if not p["cc"] > 0 or not math.isfinite(p["cc"]):
+            raise FitError(f"the block responses give no usable starting cc ({p['cc']:g})")
+        for step in steps:
+            if step == "stage2":
+                p = levenberg_marquardt(measurements, stage2_band, stage2_scales, prior, p, list(STAGE2), None,
+                                        iterations, report)
+            else:
+                p = levenberg_marquardt(measurements, band, scales, prior, p, names,
+                                        closed if step == "joined" else None, iterations, report)
+        rms = block_rms(p)
+        start = "lowest frequency" if cc_at is None else f"{cc_at:g} Hz"
+        report(f"fit: Cc started at the {start}, steps {' then '.join(steps)}: rms relative error {rms:.4g}")
+        if math.isfinite(rms) and (best is None or rms < best[1]):
+            best = (p, rms)
+    if best is None:
+        raise FitError("no path of the fit ended with a finite error")
+    p, rms = best
     if not rms < LARGEST_RMS:
         raise FitError(f"the fit leaves a rms relative error of {rms:.3g} on the block responses, "
                        f"above {LARGEST_RMS}, so the model does not describe them")
