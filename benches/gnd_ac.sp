@@ -25,7 +25,10 @@ xdut vdd vss 0 vref vout vout beico
 save v(vout) v(vref) @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
 
 * settle from the supply ramp
-tran 10n 20u 0 20n uic
+* The transient only proves the buffer alive; the AC runs solve their own operating point. A
+* 100 ns largest step gave the same figures as 20 ns at tt, ss_cold and ff_hot in two thirds
+* of the time.
+tran 10n 20u 0 100n uic
 let reference = @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids]
 let m2 = @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
 let error = v(vout) - 2 * v(vref)

@@ -20,7 +20,10 @@ xdut vdd vss 0 vref vout vout beico
 
 .control
 save v(vout) v(vref) v(xdut.xbuffer.xcore.x) v(xdut.xbuffer.xcore.ncas) @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
-tran 10n 40u 0 5n uic
+* Largest step 20 ns: each edge is a breakpoint and the step control resolves the response
+* after it; 5 ns gave the same VOUT peaks to 0.01 mV at tt, ss_cold and ff_hot in 2.6 times the
+* time.
+tran 10n 40u 0 20n uic
 let reference = @n.xdut.xbuffer.xref.xmn1.nsg13_lv_nmos[ids]
 let m2 = @n.xdut.xbuffer.xstage2.xm2.nsg13_lv_nmos[ids]
 let error = v(vout) - 2 * v(vref)

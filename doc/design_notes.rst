@@ -353,3 +353,33 @@ The tail PMOS keeps 41 mV of Vds - Vds,sat at ss_hot and 1 mV at ss with bcs pas
 111 mV, so one of the lower device and the cascode leaves saturation with VSS held 50 mV off
 VSSQ. The rows there are recorded in doc/crossings.rst; the margins stay pending
 (``headroom_margins``).
+
+Rows that lost margin in the redesign
+-------------------------------------
+Against the first release (``signoff run`` on commit 55f1f48), ``signoff run signoff/beico.toml``
+on commit 93ad9b0 gives, at tt, ss_cold, ss_hot, ff_cold and ff_hot:
+
+- 1 MHz ground rejection with equal grounds: 47.8, 46.7, 48.1, 48.0 and 47.2 dB, from 50.1, 51.0,
+  53.3, 48.3 and 50.8 dB (-2.3, -4.3, -5.2, -0.3 and -3.6 dB).
+- 10 MHz ground rejection (stretch): 25.2, 23.5, 23.5, 26.6 and 26.2 dB, 0.8 to 2.7 dB lower.
+- Phase margin at ss_cold: 62.5 deg, from 66.5 deg (-4.0 deg); the other corners lost less than
+  1 deg or gained.
+
+Of the 1 MHz loss, the schematic accounts for -1.0, -2.9, -3.6, +0.9 and -2.9 dB (``signoff sim
+signoff/beico.toml gnd_ac --schematic --samples 0`` on both commits) and the drawn core for the
+rest, mostly X and XD coupling to DG in the lower-device rows (the extraction note above). Runs on
+copies of commit 93ad9b0, same bench, isolate the schematic part: the first release's second stage
+in the new buffer gives 47.8 to 49.0 dB and the new second stage in the first release 50.4 to
+54.2 dB, so it is not the second stage; the NCAS diode at the first release's 1 um moves it by
+-0.4 to +1.7 dB; the level shift's capacitor removed or doubled by +-0.2 dB; the lower devices'
+drain junctions removed by under 0.01 dB. Moving the level-shift sinks and their NBIAS diode to
+VSSQ lowers it by 2.3 to 7.2 dB, and the resistor's body to VSSQ by 0.5 to 0.8 dB, so the sinks'
+return to VSS is part of the balance that sets the figure: the first stage's paths from VSS now
+include the mirror's level shift, and they cancel less well than the first release's did with
+equal grounds. The trade is the one the review asked for: the first release's 1 MHz figure fell to
+32.8 dB over mismatch with VSS held 50 mV above VSSQ, where the present one keeps 40.6 dB over 30
+draws at every corner and 39.3 dB over 100 draws at ff_hot.
+
+The phase margin at ss_cold loses 2.5 deg on the schematic (67.5 to 64.9 deg, same runs as above)
+to the larger lower devices and the level shift, which load D and DG, and 2.4 deg more to the drawn
+core's wiring of X and G.
