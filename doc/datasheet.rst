@@ -9,9 +9,9 @@ logic. VSS may bounce. BEICO is built so that the bounce does not reach VOUT: th
 first stage is biased from VSSQ, so the compensation node follows the quiet ground while the gate of
 its output device follows VSS.
 
-The buffer is a PMOS input pair with a wide-swing cascoded NMOS mirror, a cascoded class-A NMOS
-output stage with a PMOS current-source load, and a matched rppd divider that feeds VOUT / 2 back to
-the pair. The compensation capacitor runs from VOUT to the source of the output-side cascode.
+The buffer is a PMOS input pair with a wide-swing cascoded NMOS mirror, whose lower devices take
+their gates from the diode node through a level shift, a cascoded class-A NMOS output stage with a
+PMOS current-source load, and a matched rppd divider that feeds VOUT / 2 back to the pair. The compensation capacitor runs from VOUT to the source of the output-side cascode.
 
 Pins
 ----
@@ -76,12 +76,19 @@ are over the five corners.
 
 Runs:
 
-* A: ``signoff run signoff/beico.toml`` on commit 55f1f48 (SIGNOFF PASS).
-* B: ``make datasheet-records`` on commit cd40e37, recorded in doc/datasheet_records.rst.
-* C: ``make model-records`` on commit cd40e37, recorded in doc/model_records.rst.
-* D: ``make crossings`` on commit 0eeddcb, recorded in doc/crossings.rst.
-* E: ``make offset300`` on commit 0eeddcb, recorded in doc/offset300.rst.
-* F: ``signoff run signoff/beico_core.toml`` on commit e179f25.
+* A: ``signoff run signoff/beico.toml`` in ``.ci/run`` on a clean clone of commit 93ad9b0 (SIGNOFF PASS).
+* B: ``make datasheet-records`` on commit 7be43f4, recorded in doc/datasheet_records.rst.
+* C: ``make model-records`` on commit 7be43f4, recorded in doc/model_records.rst.
+* D: ``make crossings`` on commit 4afb6b3, recorded in doc/crossings.rst.
+* E: ``make offset300`` on commit 4afb6b3, recorded in doc/offset300.rst.
+* F: ``signoff run signoff/beico_core.toml`` in the same ``.ci/run`` as A (SIGNOFF PASS).
+* G: ``signoff run signoff/crossings.toml`` in the same ``.ci/run`` as A (SIGNOFF PASS).
+* H: ``make load-range`` on commit 4afb6b3, recorded in doc/load_range.rst.
+* I: ``make draws-ff-hot`` on commit 4afb6b3, recorded in doc/draws_ff_hot.rst.
+
+D, E and H ran with the tools' own uncommitted changes (how crossings.py reads signoff's exit code,
+and the model fit's paths), which touch no netlist or bench. Commit 7be43f4 changed only the
+largest transient step of three benches, which gave the same figures at tt, ss_cold and ff_hot.
 
 .. list-table:: Rows of the specification and the project's own rows
    :header-rows: 1
@@ -98,163 +105,164 @@ Runs:
      - netlist, run
    * - ground rejection, 1 MHz (dB)
      - at least 36
-     - 50.1
-     - 51.0
-     - 53.3
-     - 48.3
-     - 50.8
-     - 48.3
-     - 53.3
+     - 47.8
+     - 46.7
+     - 48.1
+     - 48.0
+     - 47.2
+     - 46.7
+     - 48.1
      - extracted, A
    * - DC loop gain (dB)
      - at least 45
-     - 56.1
-     - 54.8
-     - 53.1
-     - 57.3
-     - 53.9
-     - 53.1
-     - 57.3
+     - 56.9
+     - 55.4
+     - 53.6
+     - 58.3
+     - 53.6
+     - 53.6
+     - 58.3
      - extracted, A
    * - phase margin, worse of both cuts (deg)
      - at least 55
-     - 63.9
-     - 66.5
-     - 68.1
-     - 58.4
-     - 58.4
-     - 58.4
-     - 68.1
+     - 64.8
+     - 62.5
+     - 67.3
+     - 62.3
+     - 63.2
+     - 62.3
+     - 67.3
      - extracted, A
    * - loop unity-gain frequency (MHz)
      - at least 20
-     - 31.4
-     - 24.0
-     - 26.0
-     - 38.2
-     - 39.7
-     - 24.0
-     - 39.7
+     - 31.9
+     - 24.3
+     - 26.7
+     - 38.3
+     - 38.7
+     - 24.3
+     - 38.7
      - extracted, A
    * - VSS step of 50 mV in 200 ps, peak on VOUT (mV)
      - at most 15
-     - 9.4
-     - 7.9
-     - 10.1
-     - 9.2
-     - 12.3
-     - 7.9
-     - 12.3
+     - 10.4
+     - 8.3
+     - 10.9
+     - 10.2
+     - 12.0
+     - 8.3
+     - 12.0
      - extracted, A
    * - offset sigma, 30 samples (mV)
      - at most 3
-     - 2.51
-     - 2.57
-     - 2.25
-     - 2.68
-     - 2.21
-     - 2.21
-     - 2.68
+     - 1.34
+     - 1.30
+     - 1.26
+     - 1.41
+     - 1.32
+     - 1.26
+     - 1.41
      - extracted, schematic mismatch, A
    * - power (mW)
      - at most 1.5 at tt
-     - 0.99
+     - 1.17
      -
      -
      -
      -
-     -
-     -
+     - 1.17
+     - 1.17
      - extracted, A
    * - start-up settling, 10 us ramp (us)
      - at most 15
-     - 5.8
-     - 7.4
-     - 7.2
-     - 5.2
-     - 5.3
-     - 5.2
-     - 7.4
+     - 6.7
+     - 8.6
+     - 8.8
+     - 5.9
+     - 6.3
+     - 5.9
+     - 8.8
      - extracted, A
    * - output error VOUT - 2 VREF (mV)
      - at most 5 at tt, 12 elsewhere
-     - 1.55
-     - 1.68
-     - 1.01
-     - 1.84
-     - 0.38
-     - 0.38
-     - 1.84
+     - 1.07
+     - 0.50
+     - 1.58
+     - 0.89
+     - 1.74
+     - 0.50
+     - 1.74
      - extracted, A
    * - model against transistors, rejection at 1 MHz (dB)
      - at most 3
+     - 0.60
      - 0.45
-     - 0.62
-     - 0.79
-     - 0.32
-     - 0.59
-     - 0.32
-     - 0.79
+     - 0.63
+     - 0.66
+     - 0.64
+     - 0.45
+     - 0.66
      - model and extracted, A
    * - ground rejection, 10 MHz (dB), stretch
      - at least 20
-     - 26.8
-     - 24.6
-     - 24.3
-     - 29.3
-     - 27.9
-     - 24.3
-     - 29.3
+     - 25.2
+     - 23.5
+     - 23.5
+     - 26.6
+     - 26.2
+     - 23.5
+     - 26.6
      - extracted, A
    * - 0.1 % settling of a 200 mV step (ns), stretch
      - at most 150
-     - 43
-     - 165 (missed)
      - 47
-     - 48
-     - 45
-     - 43
-     - 165
+     - 62
+     - 60
+     - 35
+     - 32
+     - 32
+     - 62
      - extracted, A
    * - loop gain of the model (dB)
      - at least 45
-     - 56.0
-     - 54.7
-     - 52.9
-     - 57.1
-     - 53.3
-     - 52.9
-     - 57.1
+     - 56.8
+     - 55.8
+     - 54.4
+     - 58.1
+     - 53.2
+     - 53.2
+     - 58.1
      - model, A
    * - phase margin of the model, VSENSE cut (deg)
      - at least 55
-     - 64.3
-     - 67.2
-     - 69.3
-     - 58.3
-     - 59.0
-     - 58.3
-     - 69.3
+     - 69.6
+     - 69.7
+     - 73.9
+     - 63.6
+     - 65.7
+     - 63.6
+     - 73.9
      - model, A
    * - unity-gain frequency of the model (MHz)
      - at least 20
-     - 33.7
-     - 26.0
-     - 28.1
-     - 40.7
-     - 41.0
-     - 26.0
-     - 41.0
+     - 35.3
+     - 27.9
+     - 30.2
+     - 41.8
+     - 41.5
+     - 27.9
+     - 41.8
      - model, A
 
-The stretch rows gate nothing. The settling stretch row is missed at ss_cold; see the pending list
-in signoff/pending.
+The stretch rows gate nothing; both are met at every corner.
 
 Ground bounce with VSS held off VSSQ
 ------------------------------------
 
 A lasting offset between the two grounds is a normal working condition. With VSS held 50 mV
-below and above VSSQ (run A, extracted):
+below and above VSSQ, the rows rest on the two sides of the first stage matching, so they are
+judged over 30 mismatch draws at every corner, every draw holding. The worst draw (run A,
+extracted core, schematic mismatch):
 
 .. list-table::
    :header-rows: 1
@@ -268,41 +276,62 @@ below and above VSSQ (run A, extracted):
      - ff_hot
    * - loop gain, -50 / +50 mV (dB)
      - at least 45
-     - 57.5 / 54.2
-     - 56.2 / 53.0
-     - 54.9 / 50.1
-     - 58.6 / 55.6
-     - 54.6 / 51.1
+     - 57.4 / 55.4
+     - 55.4 / 53.3
+     - 54.4 / 50.9
+     - 58.7 / 56.9
+     - 54.0 / 49.6
+   * - phase margin, -50 / +50 mV (deg)
+     - at least 55
+     - 63.9 / 63.8
+     - 61.1 / 60.5
+     - 66.8 / 66.8
+     - 60.9 / 61.0
+     - 62.4 / 62.5
    * - rejection at 1 MHz, -50 / +50 mV (dB)
      - at least 36
-     - 53.4 / 45.7
-     - 52.4 / 48.1
-     - 54.9 / 46.1
-     - 50.9 / 45.0
-     - 48.8 / 43.4
+     - 48.1 / 45.9
+     - 47.1 / 45.5
+     - 48.1 / 45.0
+     - 48.2 / 46.5
+     - 47.8 / 40.6
+   * - VSS step peak, VSS at VSSQ (mV)
+     - at most 15
+     - 10.6
+     - 8.7
+     - 11.0
+     - 10.5
+     - 12.2
 
-Across the process crossings outside the five corners (sf and fs at 1.2 V and 27 C and at 1.08 V
-and 125 C, ff with bcs passives, ss with wcs passives at 1.32 V and -40 C, ss with bcs and ff with
-wcs passives at 1.08 V and 125 C), each at -50, 0 and +50 mV of VSS, every row holds (run D). The
-worst case is sf at 1.08 V and 125 C with VSS 50 mV above VSSQ: 46.2 dB of loop gain and 39.6 dB
-of rejection at 1 MHz.
+ff_hot with VSS 50 mV above VSSQ is the weakest case. Over 100 draws there, no draw falls under
+36 dB: the least rejection is 39.3 dB, the least loop gain 49.4 dB and the least phase margin
+62.0 deg (run I).
 
-Over 300 mismatch samples the offset sigma is 2.19 mV at tt and 2.32 mV at ff_cold (run E), inside
-the 3 mV row and above the design plan's 1.8 mV budget.
+Across seventeen process, supply, temperature and passive crossings outside the five corners (sf
+and fs at 1.2 V and 27 C and at 1.08 V and 125 C; ff with bcs and ss with wcs passives at the other
+supply end; ss with bcs and ff with wcs passives at 1.08 V and 125 C; every process at 1.32 V and
+125 C with wcs and bcs passives), each at -50, 0 and +50 mV of VSS, every row holds at nominal
+(run D). The four crossings where a row failed during design are held with the sampled rows too
+(run G): over 30 draws the worst are 46.3 dB of loop gain (sf, 1.08 V, 125 C, VSS +50 mV),
+37.4 dB of rejection (sf devices with bcs passives, 1.32 V, 125 C, VSS +50 mV), 62.4 deg of phase
+margin and a 12.2 mV step.
+
+Over 300 mismatch samples the offset sigma is 1.33 mV at tt and 1.41 mV at ff_cold (run E),
+inside the 3 mV row and the design plan's 1.8 mV budget.
 
 Ground rejection against frequency
 ----------------------------------
 
 .. image:: plots/ground_rejection.png
 
-Rejection is flat at 48 to 58 dB up to about 1 MHz and falls above it, to its least value of 9.0 to
-13.0 dB between 50 and 71 MHz (model, run C). The curves are the Verilog-A model at each corner and
+Rejection is flat at 59 to 80 dB up to about 10 to 100 kHz and falls above it, through 46 to 48 dB
+at 1 MHz, to its least value of 7.9 to 11.4 dB between 50 and 71 MHz (model, run C). The curves are the Verilog-A model at each corner and
 the dots the transistors (run C). Bounce with most of its energy above 10 MHz is therefore
-attenuated by as little as 9 dB. The step response below shows how a fast edge reaches VOUT.
+attenuated by as little as 8 dB. The step response below shows how a fast edge reaches VOUT.
 
 .. image:: plots/vss_step.png
 
-The model's peaks on 50 mV steps with 200 ps edges are 7.3 to 10.7 mV against 7.9 to 12.3 mV for
+The model's peaks on 50 mV steps with 200 ps edges are 7.9 to 11.4 mV against 8.3 to 12.0 mV for
 the transistors (run C).
 
 Loop gain
@@ -316,8 +345,8 @@ the cut at G, which opens the inner compensation loop as well (run A).
 Supply rejection
 ----------------
 
-VDD to VOUT rejection is 48.5 dB at 1 MHz at tt and 45.3 to 51.5 dB over the five corners; at
-10 MHz it is 25.3 to 29.5 dB (extracted, run B).
+VDD to VOUT rejection is 42.6 dB at 1 MHz at tt and 40.4 to 44.0 dB over the five corners; at
+10 MHz it is 21.6 to 24.4 dB (extracted, run B). No row of the specification judges it.
 
 Output noise
 ------------
@@ -336,10 +365,10 @@ makes thermal noise (a lone unit gives 1.000 of 4kTR).
      - 1 MHz
      - 1 kHz to 100 MHz
    * - output noise, tt
-     - 596 nV/rtHz
-     - 66 nV/rtHz
-     - 35 nV/rtHz
-     - 226 uV rms
+     - 403 nV/rtHz
+     - 50 nV/rtHz
+     - 33 nV/rtHz
+     - 204 uV rms
 
 The density falls nearly as 1/f from 1 kHz to 100 kHz, so flicker noise sets the low band. If you
 add capacitance at the termination midpoint to filter it, check the loop again: its stability is
@@ -360,23 +389,24 @@ to within 1 % of its final value (extracted, run B):
      - settled after (us, from 0)
      - overshoot above the final value (mV)
    * - 1 us
-     - 0.89 to 1.34
-     - 66 to 144
+     - 1.10 to 2.00
+     - 30 to 56
    * - 10 us
-     - 5.2 to 7.4
-     - 15 to 92
+     - 5.9 to 8.8
+     - 24 to 48
    * - 1 ms
-     - 466 to 646, while VDD is still rising
-     - 1.9 to 20
+     - 485 to 669, while VDD is still rising
+     - 6.3 to 85
 
-On fast ramps VOUT overshoots by up to 144 mV before the loop takes hold. If your receiver's inputs
-cannot take about 0.75 V during power-up, ramp VDD over 10 us or more.
+On fast ramps VOUT overshoots by up to 56 mV before the loop takes hold, and on the 1 ms ramp by
+up to 85 mV at ss_cold while VDD is still rising. If your receiver's inputs cannot take about
+0.7 V during power-up, hold them off until VOUT has settled.
 
 Output short circuit
 --------------------
 
-With VOUT shorted to VSSQ through 10 Ohm, BEICO sources its class-A load current, 0.43 to 1.23 mA
-(0.70 mA at tt). Shorted to VDD, it sinks 3.4 to 5.3 mA (4.2 mA at tt). Both currents are read
+With VOUT shorted to VSSQ through 10 Ohm, BEICO sources its class-A load current, 0.42 to 1.72 mA
+(0.85 mA at tt). Shorted to VDD, it sinks 3.5 to 4.8 mA (4.1 mA at tt). Both currents are read
 10 us after the short is applied, when they have held within 1 % for 2 us (extracted, run B).
 Their effect on the devices' reliability was not simulated.
 
@@ -385,9 +415,11 @@ Layout
 
 .. image:: beico_core.png
 
-beico_core, the input pair, the mirror, the bias and Cc, is drawn with the kit's PCells in a
-bounding box of 9546 um2, with zero DRC errors and an LVS match (run F). VSSQ reaches only the NCAS
-diode's source and the decoupling capacitor and has no substrate tie. beico_ref, beico_stage2 and
+beico_core, the input pair, the mirror with its level shift, the bias and Cc, is drawn with the
+kit's PCells in a bounding box of 10271 um2, with zero DRC errors and an LVS match (run F). The
+layout script checks the centroid and finger count of every matched group; dummies close every
+matched row; FB runs between VSSQ tracks. VSSQ reaches only the NCAS diode's source, the
+decoupling capacitor and those shield tracks, and has no substrate tie. beico_ref, beico_stage2 and
 beico_divider are not drawn yet, and their figures above come from their schematics with wire-load
 estimates.
 
@@ -403,7 +435,8 @@ as ``N1 VDD VSS VSSQ VREF VOUT VSENSE beico_model`` with a ``.model beico_model 
 The model testbench (``signoff sim signoff/beico.toml model --corner CORNER``) writes the fitted
 card for a corner into model_parameters.txt in its run folder.
 
-The model's own figures at the five corners (run A and C):
+The model's own figures at the five corners (rejection, slew, output error and fit error from run A;
+output range from run C):
 
 .. list-table::
    :header-rows: 1
@@ -415,36 +448,45 @@ The model's own figures at the five corners (run A and C):
      - ff_cold
      - ff_hot
    * - ground rejection at 1 MHz (dB)
-     - 49.7
-     - 50.3
-     - 52.5
-     - 48.0
-     - 50.2
+     - 47.2
+     - 46.3
+     - 47.4
+     - 47.4
+     - 46.6
    * - slew, smaller of rising and falling (V/us)
-     - 40.8
-     - 22.3
-     - 34.7
-     - 41.8
-     - 52.6
+     - 33.1
+     - 19.4
+     - 27.8
+     - 40.2
+     - 41.5
    * - output error VOUT - 2 VREF (mV)
-     - 1.55
-     - 1.68
-     - 1.02
-     - 1.84
-     - 0.39
+     - 1.07
+     - 0.51
+     - 1.58
+     - 0.90
+     - 1.76
    * - output range, tracking 2 VREF within 12 mV (V)
-     - 0.020 to 1.160
-     - 0.019 to 1.021
-     - 0.040 to 1.046
-     - 0.018 to 1.276
-     - 0.041 to 1.293
+     - 0.021 to 1.174
+     - 0.016 to 1.028
+     - 0.052 to 1.063
+     - 0.018 to 1.290
+     - 0.072 to 1.311
+   * - rms error of the fit on the block responses
+     - 0.066
+     - 0.082
+     - 0.070
+     - 0.067
+     - 0.069
 
 The model is a small-signal network around BEICO's operating point with three large-signal
 limits: the pair's slew limit, M2's cut-off and a clamp of VOUT at the range that the output
-stage reached in its own block run. Use it for small signals, ground and supply disturbances and
-steps of up to a few hundred millivolts. It does not model start-up, noise or mismatch. The fit
-drives no VDD, so the model's VDD terms are not fitted and its supply rejection is not a figure to
-rely on.
+stage reached in its own block run. Use it for small signals, ground disturbances with equal
+grounds and steps of up to a few hundred millivolts. It does not model start-up, noise or mismatch.
+Its network has no node for the mirror's level shift, so the fit lumps it into the mirror's other
+terms. The fit drives no VDD and holds VSS only at VSSQ, so the model's VDD terms are not fitted,
+its supply rejection is not a figure to rely on, and it is compared with the transistors only on
+the magnitude of the 1 MHz ground rejection with equal grounds. Its output error is the
+transistors' own, copied from the closed-loop run.
 
 Limits of use
 -------------
@@ -452,11 +494,30 @@ Limits of use
 * BEICO rejects bounce on VSS only. The load, the divider and the cascode bias return to VSSQ,
   and bounce there is not rejected, so keep VSSQ quiet.
 * Keep VSS within 50 mV of VSSQ on average. The rows are judged with VSS held at those offsets and
-  no further, and the stage-1 devices already have little saturation margin there (signoff/pending
-  lists the headroom margins).
+  no further, and some stage-1 devices have little saturation margin there at the fast hot corner
+  (signoff/pending lists the headroom margins).
 * Join VSENSE to VOUT at the load end of the wire. FB, behind VSENSE, is the node most sensitive
   to added capacitance.
-* The loop is specified for 10 pF in parallel with 5 kOhm. The class-A output stage sources at most
-  0.43 mA at ss_cold (its short-circuit current), so a heavier resistive load is not supported.
-* A 200 mV VREF step settles to 0.1 % within 150 ns at four corners and takes 165 ns at ss_cold.
+* The rows are judged with 10 pF in parallel with 5 kOhm. The largest load capacitance in parallel
+  with 5 kOhm that keeps 55 deg of phase margin (run H):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - tt
+       - ss_cold
+       - ss_hot
+       - ff_cold
+       - ff_hot
+     * - largest load (pF)
+       - 20.2
+       - 18.0
+       - 25.5
+       - 15.8
+       - 17.7
+
+  So up to 15.8 pF is supported at every corner; no load beyond it is.
+* The class-A output stage sources at most 0.42 mA at ss_cold (its short-circuit current), so a
+  heavier resistive load than 5 kOhm is not supported.
 * The noise figures are estimates at tt only.

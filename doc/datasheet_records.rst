@@ -3,7 +3,7 @@ Datasheet records
 
 BEICO holds VOUT at twice VREF (0.6 V) from VDD, driving 10 pF in parallel with 5 kOhm to
 VSSQ, with VREF fed through 1 kOhm from 0.3 V. The tables below are its datasheet figures from
-transistors, written by tools/datasheet_records.py (``make datasheet-records``) on commit cd40e37.
+transistors, written by tools/datasheet_records.py (``make datasheet-records``) on commit 7be43f4.
 Each comes from ``signoff sim signoff/datasheet.toml BENCH --corner CORNER``, with beico_core
 extracted (parasitics "c") and beico_ref, beico_stage2 and beico_divider from their schematics.
 Every bench proves that the buffer is alive before it prints a figure, and a figure that a run
@@ -29,10 +29,10 @@ Made with ``signoff sim signoff/datasheet.toml noise --corner CORNER``.
      - 1 kHz to 100 MHz (uV rms)
      - rppd density / 4kTR
    * - tt
-     - 595.6
-     - 66.24
-     - 34.7
-     - 226.3
+     - 402.8
+     - 50.23
+     - 32.73
+     - 204
      - 1
 
 Supply rejection
@@ -50,20 +50,20 @@ Made with ``signoff sim signoff/datasheet.toml vdd_ac --corner CORNER``.
      - 1 MHz (dB)
      - 10 MHz (dB)
    * - tt
-     - 48.52
-     - 27.97
+     - 42.63
+     - 23.27
    * - ss_cold
-     - 51.48
-     - 29.51
+     - 43.09
+     - 23.4
    * - ss_hot
-     - 45.28
-     - 25.29
+     - 40.39
+     - 21.59
    * - ff_cold
-     - 50.1
-     - 29.5
+     - 44.02
+     - 24.36
    * - ff_hot
-     - 47.16
-     - 27.38
+     - 42.78
+     - 23.37
 
 Start-up on supply ramps
 ------------------------
@@ -86,65 +86,65 @@ Made with ``signoff sim signoff/datasheet.toml ramps --corner CORNER --at ramp_u
      - settling from ramp end (us)
      - overshoot (mV)
    * - tt, 1 us
-     - 1.07
-     - 0.07026
-     - 115
+     - 1.428
+     - 0.4279
+     - 53.52
    * - tt, 10 us
-     - 5.799
-     - -4.201
-     - 48.92
+     - 6.748
+     - -3.252
+     - 47.11
    * - tt, 1000 us
-     - 514.2
-     - -485.8
-     - 4.992
+     - 561.9
+     - -438.1
+     - 26.22
    * - ss_cold, 1 us
-     - 1.343
-     - 0.3426
-     - 137.8
+     - 1.85
+     - 0.8497
+     - 47.2
    * - ss_cold, 10 us
-     - 7.437
-     - -2.563
-     - 91.84
+     - 8.561
+     - -1.439
+     - 44.65
    * - ss_cold, 1000 us
-     - 608.8
-     - -391.2
-     - 20.34
+     - 668.8
+     - -331.2
+     - 85.4
    * - ss_hot, 1 us
-     - 1.34
-     - 0.3402
-     - 65.54
+     - 2.001
+     - 1.001
+     - 48.33
    * - ss_hot, 10 us
-     - 7.232
-     - -2.768
-     - 71.4
+     - 8.758
+     - -1.242
+     - 47.85
    * - ss_hot, 1000 us
-     - 645.7
-     - -354.3
-     - 7.8
+     - 656.1
+     - -343.9
+     - 12.54
    * - ff_cold, 1 us
-     - 0.8889
-     - -0.1111
-     - 143.7
+     - 1.103
+     - 0.1027
+     - 56.02
    * - ff_cold, 10 us
-     - 5.163
-     - -4.837
-     - 43.17
+     - 5.865
+     - -4.135
+     - 42.81
    * - ff_cold, 1000 us
-     - 468
-     - -532
-     - 1.871
+     - 485.1
+     - -514.9
+     - 16.47
    * - ff_hot, 1 us
-     - 1.031
-     - 0.03095
-     - 77.83
+     - 1.587
+     - 0.5873
+     - 30.45
    * - ff_hot, 10 us
-     - 5.265
-     - -4.735
-     - 15.06
+     - 6.29
+     - -3.71
+     - 24.38
    * - ff_hot, 1000 us
-     - 465.7
-     - -534.3
-     - 5.612
+     - 505.1
+     - -494.9
+     - 6.311
 
 Output short-circuit current
 ----------------------------
@@ -163,30 +163,30 @@ Made with ``signoff sim signoff/datasheet.toml short --corner CORNER``.
      - VOUT to VSSQ (mV)
      - VOUT to VDD (V)
    * - tt
-     - 0.7049
-     - 4.206
-     - 7.049
-     - 1.158
+     - 0.8476
+     - 4.063
+     - 8.476
+     - 1.159
    * - ss_cold
-     - 0.4314
-     - 3.385
-     - 4.314
-     - 1.046
+     - 0.4185
+     - 3.47
+     - 4.185
+     - 1.045
    * - ss_hot
-     - 0.8017
-     - 3.923
-     - 8.017
-     - 1.041
+     - 1.055
+     - 3.686
+     - 10.55
+     - 1.043
    * - ff_cold
-     - 0.6931
-     - 4.229
-     - 6.931
+     - 0.7814
+     - 4.19
+     - 7.814
      - 1.278
    * - ff_hot
-     - 1.225
-     - 5.335
-     - 12.25
-     - 1.267
+     - 1.716
+     - 4.844
+     - 17.16
+     - 1.272
 
 Misses
 ------

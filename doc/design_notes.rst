@@ -354,6 +354,26 @@ The tail PMOS keeps 41 mV of Vds - Vds,sat at ss_hot and 1 mV at ss with bcs pas
 VSSQ. The rows there are recorded in doc/crossings.rst; the margins stay pending
 (``headroom_margins``).
 
+Headroom at the five corners
+----------------------------
+The least Vds - Vds,sat of the stage-1 devices and the tail, in mV, nominal / least over 30 draws,
+with the device that sets it (mcd, mco: the diode- and output-side cascodes; mnd, mno: the lower
+devices; msd: the diode-side level-shift sink; mt: the tail), and the diode side's and output
+side's sums with equal grounds. Runs: ``signoff sim benches/crossings.toml headroom --schematic
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` with ``--samples 0`` and ``--samples 30`` on commit
+4afb6b3. The plan's aim is 50 mV with equal grounds and saturation with VSS held; the misses are
+listed in signoff/pending (``headroom_margins``).
+
+=======  =====================  =====================  =====================  =========  ==========
+corner   VSS held -50 mV        VSS at VSSQ            VSS held +50 mV        diode sum  output sum
+=======  =====================  =====================  =====================  =========  ==========
+tt       67 (mcd) / 49 (mcd)    92 (mnd) / 83 (mno)    44 (mnd) / 35 (mno)    205 / 195  206 / 199
+ss_cold  114 (mt) / 104 (mt)    111 (mno) / 102 (mno)  62 (mno) / 53 (mno)    289 / 278  285 / 274
+ss_hot   38 (mt) / 22 (mcd)     41 (mt) / 32 (mt)      34 (mnd) / 26 (mno)    166 / 157  172 / 165
+ff_cold  78 (mco) / 59 (mcd)    98 (mno) / 89 (mno)    49 (mno) / 40 (mno)    223 / 213  223 / 216
+ff_hot   13 (mco) / -4 (mcd)    44 (msd) / 42 (mcd)    12 (mno) / 3 (mno)     120 / 112  119 / 113
+=======  =====================  =====================  =====================  =========  ==========
+
 Rows that lost margin in the redesign
 -------------------------------------
 Against the first release (``signoff run`` on commit 55f1f48), ``signoff run signoff/beico.toml``

@@ -199,3 +199,109 @@ entry names another run.
      - The NCAS capacitor stops the body-term cancellation at fast edges.
      - Capacitor kept; gnd_step prints the peaks of NCAS and X after each edge.
      - gnd_step at every corner
+
+Review of the first release and of the plan revised after it
+------------------------------------------------------------
+
+Findings M1 to M9 came from a review of the first release, which had signed off with its rows
+judged at nominal; P1 to P5 from a review of the plan revised after it. The figures of the fixes
+are from ``signoff run signoff/beico.toml`` and ``signoff run signoff/crossings.toml`` in ``.ci/run`` on a
+clean clone of commit 93ad9b0 (extracted core, other blocks from their schematics) unless the entry names another run. M4 to M7 and P4 concern the Verilog-A model
+and are open until its revision; P2 and P3 concern the trim, and P5 the sg13_hv version, which
+are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+   * - M1
+     - With VSS held 50 mV above VSSQ at ff_hot, 1 MHz rejection under mismatch fell to 32.8 to
+       33.7 dB: the lower mirror devices were in triode, so rejection rested on the two mirror
+       sides matching. CI sampled no row.
+     - The lower devices take their gates from D through a level shift (26 kOhm of rppd with 5 uA
+       of its own, 0.5 pF across it), with an equal sink on G; 40 fingers of 1 um by 0.8 um in
+       moderate inversion; M2 0.3 um long so that G tracks D within 16 mV. Worst over 30 draws at
+       the five corners with VSS held -50 and +50 mV: rejection 40.6 dB (ff_hot, +50 mV), loop gain 49.6 dB (ff_hot, +50 mV), phase margin
+       60.5 deg (ss_cold, +50 mV) and VSS step peak 12.2 mV (ff_hot); at the four crossings of
+       crossings.toml 37.4 dB, 46.3 dB, 62.4 deg and 12.2 mV. Offset over 300 samples 1.33 mV at tt
+       and 1.41 mV at ff_cold, inside the plan's 1.8 mV budget (``make offset300``).
+     - rows ground_rejection_vss_held, loop_gain_vss_held, phase_margin_vss_held and
+       ground_step_sampled, samples = 30 at every corner, in beico.toml and crossings.toml;
+       ``make draws-ff-hot`` (doc/draws_ff_hot.rst: no draw of 100 under 36 dB, worst 39.3 dB)
+   * - M2
+     - Headroom margins negative at 1.32 V and 125 C for process and passive combinations outside
+       the eight crossings.
+     - As M1. During the redesign the loop gain with VSS held +50 mV failed at sf with bcs
+       passives, 1.32 V and 125 C (43.4 dB), mended by the second stage's load of 1.5 um long
+       units; that crossing is now a corner of crossings.toml with the sampled rows, where the
+       rejection with VSS held +50 mV keeps 37.4 dB at worst over 30 draws. Every row is
+       met at the seventeen crossings at VSS -50, 0 and +50 mV nominal. The margins themselves
+       still miss at the fast hot crossings (least -33 mV) and stay pending
+       (``headroom_margins``).
+     - ``make crossings`` (doc/crossings.rst, 0 misses); the headroom bench at the five corners
+       nominal and over 30 draws, figures in signoff/pending
+   * - M3
+     - The 12 mV liveness window refused a working 2.4-sigma draw.
+     - Sampled rows run with vout_window = 0.06, the mismatch liveness window; the output_level
+       rows keep 12 mV.
+     - the sampled rows of M1
+   * - M4
+     - The fit's heaviest target is the joined VSS-to-VOUT response, so a wrong ground-path model
+       can still agree.
+     - Open: the model's revision.
+     - model bench at the five corners; a planted model fault (to come)
+   * - M5
+     - Every model comparison is a magnitude.
+     - Open: the model's revision.
+     - model bench (to come)
+   * - M6
+     - No block run drives VDD or holds VSS off VSSQ; the operating point and offset are copied
+       from the closed-loop run.
+     - Open: the model's revision.
+     - model bench; model records (to come)
+   * - M7
+     - The model reads like a fitted netlist.
+     - Open: the model's revision.
+     - reading model/beico.va (to come)
+   * - M8
+     - 55 deg held only up to about 12.5 pF at ff_hot; the datasheet stated no load range.
+     - The largest load in parallel with 5 kOhm holding 55 deg is 20.2 pF at tt, 18.0 pF at
+       ss_cold, 25.5 pF at ss_hot, 15.8 pF at ff_cold and 17.7 pF at ff_hot; the datasheet states
+       it.
+     - ``make load-range`` (doc/load_range.rst)
+   * - M9
+     - Layout: empty area, X's long trunk, no centroid check, FB beside VDD, no dummies on the
+       cascode rows, the tail, XMF or the NCAS diode.
+     - beico_core redrawn: 10271 um2 (budget 10500 um2), the cascodes in rows that fill the ring,
+       centroid and finger-count checks that refuse an off-centre group, FB between VSSQ tracks
+       (its track adds 0.7 fF to VDD; 9.6 fF of FB's 10.3 fF to VDD is the gate poly over the
+       pair's own n-well), dummies at the ends of every matched row. Extracted capacitances of X,
+       XD, D, G, FB, NCAS, TAIL and DG are in doc/design_notes.rst.
+     - ``signoff run signoff/beico_core.toml`` (DRC, LVS, extraction "c", area);
+       tests/test_layout_centroid.py (an AABB pair is refused)
+   * - P1
+     - Placing X cannot give both diode-side margins 50 mV: their sum is Vgs3 - Vds,sat3 -
+       Vds,sat4, 24 mV at ff_hot.
+     - The level shift of M1 adds I x R to that sum: 120 mV at ff_hot and 205 mV at tt nominal
+       (diode_sum, headroom bench). The rows decide over mismatch, as M1.
+     - the sampled rows; the headroom bench printing both sums; ``make draws-ff-hot``
+   * - P2
+     - In the trim plan, bridge outputs would not move with VSS.
+     - Later: the trim.
+     - the trim's ground and start-up benches (to come)
+   * - P3
+     - The tap tree's resistance puts a pole near the crossover; the trim range is short.
+     - Later: the trim.
+     - the trim's loop bench and search (to come)
+   * - P4
+     - The model is compared only with equal grounds, and its offset never.
+     - Open: the model's revision.
+     - model bench rows with VSS held and on offset (to come)
+   * - P5
+     - The sg13_hv budget is 2.75 times the power row.
+     - Later: the sg13_hv version.
+     - that version's power row (to come)

@@ -68,70 +68,91 @@ is on VSS, because the substrate is shared with the logic.
 
 ## Results
 
-The figures below are from `signoff run signoff/beico.toml` on commit 55f1f48, 2026-12-25, which
-ended SIGNOFF PASS with every planted fault caught. doc/datasheet.rst gives the same figures with
-the datasheet's own records and plots.
+The figures below are from `signoff run signoff/beico.toml` in `.ci/run` on a clean clone of
+commit 93ad9b0, 2026-12-25, which ended SIGNOFF PASS with every planted fault caught.
+doc/datasheet.rst gives the same figures with the datasheet's own records and plots.
 beico_core is drawn: every whole-buffer bench simulates its extracted netlist (parasitics "c"),
 and beico_ref, beico_stage2 and beico_divider, which are not drawn, from their schematics with
-the wire-load estimates in spice/beico.spice. The column "netlist" says which. signoff labels these
-rows "on the schematic" because three blocks are not drawn; the core in them is extracted.
+the wire-load estimates in spice/beico.spice. signoff labels these rows "on the schematic" because
+three blocks are not drawn; the core in them is extracted.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist |
-|---|---|---|---|---|---|---|---|
-| ground rejection, 1 MHz (dB) | at least 36 | 50.1 | 51.0 | 53.3 | 48.3 | 50.8 | extracted core |
-| DC loop gain (dB) | at least 45 | 56.1 | 54.8 | 53.1 | 57.3 | 53.9 | extracted core |
-| phase margin, worse of both cuts (deg) | at least 55 | 63.9 | 66.5 | 68.1 | 58.4 | 58.4 | extracted core |
-| loop unity-gain frequency (MHz) | at least 20 | 31.4 | 24.0 | 26.0 | 38.2 | 39.7 | extracted core |
-| VSS step peak (mV) | at most 15 | 9.4 | 7.9 | 10.1 | 9.2 | 12.3 | extracted core |
-| offset sigma, 30 samples (mV) | at most 3 | 2.51 | 2.57 | 2.25 | 2.68 | 2.21 | extracted core, schematic mismatch |
-| power (mW) | at most 1.5 at tt | 0.99 | | | | | extracted core |
-| start-up settling (us) | at most 15 | 5.8 | 7.4 | 7.2 | 5.2 | 5.3 | extracted core |
-| output error (mV) | at most 5 at tt, 12 elsewhere | 1.55 | 1.68 | 1.01 | 1.84 | 0.38 | extracted core |
-| loop gain, VSS held -50 / +50 mV (dB) | at least 45 | 57.5 / 54.2 | 56.2 / 53.0 | 54.9 / 50.1 | 58.6 / 55.6 | 54.6 / 51.1 | extracted core |
-| rejection, 1 MHz, VSS held -50 / +50 mV (dB) | at least 36 | 53.4 / 45.7 | 52.4 / 48.1 | 54.9 / 46.1 | 50.9 / 45.0 | 48.8 / 43.4 | extracted core |
-| ground rejection, 10 MHz (dB), stretch | at least 20 | 26.8 | 24.6 | 24.3 | 29.3 | 27.9 | extracted core |
-| 0.1 % settling of 200 mV (ns), stretch | at most 150 | 43 | 165 (missed) | 47 | 48 | 45 | extracted core |
-| model against transistors, rejection at 1 MHz (dB) | at most 3 | 0.45 | 0.62 | 0.79 | 0.32 | 0.59 | model and extracted core |
-| loop gain of the model (dB) | at least 45 | 56.0 | 54.7 | 52.9 | 57.1 | 53.3 | model |
-| phase margin of the model (deg) | at least 55 | 64.3 | 67.2 | 69.3 | 58.3 | 59.0 | model |
-| unity-gain frequency of the model (MHz) | at least 20 | 33.7 | 26.0 | 28.1 | 40.7 | 41.0 | model |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| ground rejection, 1 MHz (dB) | at least 36 | 47.8 | 46.7 | 48.1 | 48.0 | 47.2 |
+| DC loop gain (dB) | at least 45 | 56.9 | 55.4 | 53.6 | 58.3 | 53.6 |
+| phase margin, worse of both cuts (deg) | at least 55 | 64.8 | 62.5 | 67.4 | 62.3 | 63.2 |
+| loop unity-gain frequency (MHz) | at least 20 | 32.0 | 24.3 | 26.7 | 38.3 | 38.7 |
+| VSS step peak (mV) | at most 15 | 10.4 | 8.3 | 10.9 | 10.2 | 12.0 |
+| offset sigma, 30 samples (mV) | at most 3 | 1.34 | 1.30 | 1.26 | 1.41 | 1.32 |
+| power (mW) | at most 1.5 at tt | 1.17 | | | | |
+| start-up settling (us) | at most 15 | 6.7 | 8.6 | 8.8 | 5.9 | 6.3 |
+| output error (mV) | at most 5 at tt, 12 elsewhere | 1.07 | 0.50 | 1.58 | 0.89 | 1.74 |
+| model against transistors, rejection at 1 MHz (dB) | at most 3 | 0.60 | 0.45 | 0.63 | 0.66 | 0.64 |
+| ground rejection, 10 MHz (dB), stretch | at least 20 | 25.2 | 23.5 | 23.5 | 26.6 | 26.2 |
+| 0.1 % settling of 200 mV (ns), stretch | at most 150 | 47 | 62 | 60 | 35 | 32 |
 
-The two rows with VSS held and the three rows on the model are the project's own, at the locked
-limits of the corresponding transistor rows.
+Rows judged over 30 mismatch draws at every corner, the worst draw shown, with VSS held 50 mV
+below / above VSSQ where two figures stand:
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| loop gain, VSS held (dB) | at least 45 | 57.4 / 55.4 | 55.4 / 53.3 | 54.4 / 50.9 | 58.7 / 56.9 | 54.0 / 49.6 |
+| phase margin, VSS held (deg) | at least 55 | 63.9 / 63.8 | 61.1 / 60.5 | 66.8 / 66.8 | 60.9 / 61.0 | 62.4 / 62.5 |
+| rejection, 1 MHz, VSS held (dB) | at least 36 | 48.1 / 45.9 | 47.1 / 45.5 | 48.1 / 45.0 | 48.2 / 46.5 | 47.8 / 40.6 |
+| VSS step peak (mV) | at most 15 | 10.6 | 8.7 | 11.0 | 10.5 | 12.2 |
+
+The model's own loop figures in the same run: loop gain 53.3 to 58.1 dB, phase margin 63.6 to
+73.9 deg and unity-gain frequency 27.9 to 41.8 MHz over the five corners, against limits of 45 dB,
+55 deg and 20 MHz. The rows with VSS held, the sampled step and the three rows on the model are the
+project's own, at the locked limits of the corresponding transistor rows. The sampled rows use
+the mismatch liveness window, VOUT within 60 mV of 2 VREF, because a 2.4-sigma draw of offset puts
+VOUT 12.8 mV off; the output-error rows keep 12 mV.
+
+Over 100 draws at ff_hot with VSS held 50 mV above VSSQ, the corner and condition where the first
+release fell to 32.8 dB, no draw is under 36 dB: the worst is 39.3 dB of rejection, 49.4 dB of loop
+gain and 62.0 deg of phase margin (`make draws-ff-hot` on commit 4afb6b3, doc/draws_ff_hot.rst).
 
 The Verilog-A model (model/beico.va) is fitted at each corner by the model testbench
 (benches/model.py, a command bench). It holds every block port of beico_cut at the closed-loop
 operating point, drives one port at a time (VSS among them) and fits the model's network to the
-blocks' terminal currents and the FB and PB levels, never to device probes. It then runs the
-model with the termination, and the transistor buffer's own 1 MHz ground rejection, and prints
-their difference. A planted fault that draws Cc at half its area moves the model's phase margin
-under 55 degrees at every corner.
+blocks' terminal currents and the FB and PB levels, never to device probes. The fit runs six fixed
+paths from two starting points and keeps the one with the least error on the block responses. It
+then runs the model with the termination, and the transistor buffer's own 1 MHz ground rejection,
+and prints their difference. A planted fault that draws Cc at half its area moves the model's
+phase margin to 40.0 to 51.4 degrees at the five corners, under the 55 degree row (the transistors
+give 38.0 to 48.8 degrees; doc/design_notes.rst).
 
-beico_core alone, from `signoff run signoff/beico_core.toml` on commit e179f25: DRC with zero
-errors, LVS match, extraction with parasitics "c", bounding box 9546 um2 (budget 10500 um2), and
-the first-stage gain v(G) / (v(VREF) - v(FB)) at 100 Hz, 28.7 dB at worst (ff_cold; budget 25 dB),
-with its neighbours from their schematics. layout/rules.py finds no LU.b or wide-metal spacing
-violation on the same GDS.
+beico_core alone, from `signoff run signoff/beico_core.toml` in the same `.ci/run`: DRC with zero
+errors, LVS match, extraction with parasitics "c", bounding box 10271 um2 (budget 10500 um2), and
+the first-stage gain v(G) / (v(VREF) - v(FB)) at 100 Hz, 33.8 dB at worst (ff_hot; budget 25 dB),
+with its neighbours from their schematics. The layout script checks the centroid and finger count
+of every matched group and refuses an arrangement that is off-centre. layout/rules.py finds no
+LU.b or wide-metal spacing violation on the same GDS. The extracted capacitances of the core's
+sensitive nets are in doc/design_notes.rst.
 
-The crossings outside the five corners are in doc/crossings.rst (`make crossings`), and the three
-where the first circuit failed are held by `signoff run signoff/crossings.toml`: loop gain 50.7 dB
-and rejection 47.3 dB at worst with equal grounds, 46.2 dB and 39.6 dB with VSS held (sf at 1.08 V
-and 125 C, commit e179f25, extracted core). Offset over 300 samples is in doc/offset300.rst
-(`make offset300`).
+The crossings outside the five corners are in doc/crossings.rst (`make crossings`, seventeen
+crossings at VSS -50, 0 and +50 mV, none missing a row). The four where a row failed during design
+are held by `signoff run signoff/crossings.toml` with the sampled rows: over 30 draws, loop gain
+46.3 dB and rejection 37.4 dB at worst with VSS held +50 mV, phase margin 62.4 deg, step 12.2 mV
+(same `.ci/run`). The largest load in parallel with 5 kOhm that keeps 55 degrees is 15.8 pF
+(ff_cold) to 25.5 pF (ss_hot), in doc/load_range.rst (`make load-range`). Offset over 300 samples
+is 1.33 mV at tt and 1.41 mV at ff_cold (doc/offset300.rst, `make offset300`).
+
+The plan's 50 mV of Vds - Vds,sat for every stage-1 device is not met everywhere: the headroom
+bench's least margins, nominal and over 30 draws, stand in signoff/pending (`headroom_margins`).
 
 The phase margin is the smaller of two double-injection cuts: between VOUT and VSENSE, which opens
-the divider loop, and at G, which opens the inner compensation loop as well. At tt these give 63.9
-and 73.1 degrees, and the gain margin is 23.8 dB (`signoff sim signoff/beico.toml loop --corner tt`
-on commit 5ab3a09).
+the divider loop, and at G, which opens the inner compensation loop as well. At tt these give 68.5
+and 64.8 degrees, and the gain margin is 20.1 dB (the loop bench at tt in the same `.ci/run`).
 
 Every testbench first proves that the buffer is alive over a settled interval at the end of a
-transient from power-up: VOUT within 12 mV of 2 VREF (60 mV in the offset testbench), the reference
-current between 4 and 25 uA and the M2 current between 150 uA and 2.5 mA (100 uA in the settling
-testbench, where VOUT sits at 0.8 V). These windows span the five corners, where the reference
-runs from 6.1 uA (ss_cold) to 17.6 uA (ff_hot) and M2 from 265 uA to 1.05 mA
-(`signoff sim signoff/beico.toml op` at the five corners on commit 05d4686). Without that proof it
-prints no figure. The ground and loop testbenches check the operating point of every AC run in the
-same way.
+transient from power-up: VOUT within 12 mV of 2 VREF (60 mV in the offset testbench and in the
+sampled rows), the reference current between 4 and 25 uA and the M2 current between 150 uA and
+2.5 mA (100 uA in the settling testbench, where VOUT sits at 0.8 V). These windows span the five
+corners, where the reference runs from 6.1 uA (ss_cold) to 17.5 uA (ff_hot) and M2 from 258 uA to
+1.54 mA (the op bench in the `.ci/run` above), and the crossings, where M2 reaches 1.51 mA
+(doc/crossings.rst). Without that proof it prints no figure. The ground and loop testbenches check
+the operating point of every AC run in the same way.
 
 ## Using the project
 
@@ -149,14 +170,14 @@ failed is listed in `signoff/pending`.
 | `make model` | compiles model/beico.va with OpenVAF into build/model/beico.osdi |
 | `make layout` | draws beico_core with the kit's PCells: build/gds/beico_core.gds (not committed) and doc/beico_core.png |
 | `make rules` | the project's own LU.b and wide-metal spacing checks on the drawn core |
-| `make crossings` | the eight crossings at -50, 0 and +50 mV of VSS, written to doc/crossings.rst |
+| `make crossings` | the seventeen crossings at -50, 0 and +50 mV of VSS, with the headroom bench, written to doc/crossings.rst |
 | `make offset300` | offset over 300 samples at tt and ff_cold, written to doc/offset300.rst |
 | `make load-range` | the largest load capacitance, with 5 kOhm, that keeps 55 degrees of phase margin at each of the five corners, written to doc/load_range.rst |
 | `make draws-ff-hot` | 100 mismatch draws of gnd_ac and loop at ff_hot with VSS held +50 mV, written to doc/draws_ff_hot.rst |
 | `make model-records` | the model fitted at the five corners, then its rejection from 1 kHz to 1 GHz, VSS steps, slew and output range, written to doc/model_records.rst |
 | `make datasheet-records` | the transistor datasheet testbenches (noise, VDD rejection, start-up ramps, short-circuit current), written to doc/datasheet_records.rst |
 | `make plots` | the datasheet plots in doc/plots/, from the records and a `signoff run` in build/ |
-| `signoff sim benches/crossings.toml headroom --schematic --corner CORNER` | the stage-1 Vds - Vds,sat margins, a design bench with device probes |
+| `signoff sim benches/crossings.toml headroom --schematic --corner CORNER [--samples 30]` | the stage-1 Vds - Vds,sat margins and both sides' sums at VSS -50, 0 and +50 mV, a design bench with device probes |
 | `signoff sim signoff/beico.toml BENCH --corner CORNER` | runs one testbench at one corner while you design |
 
 `make test` is the test command, and `.ci/run` calls it after installing what it uses. It runs
@@ -171,9 +192,9 @@ holding the start-up row on 1 us and 10 us supply ramps.
 | benches/ | ngspice testbenches of the specification's rows; liveness.sp, the liveness check that every deck includes; model.py, the model testbench; core_gain.sp, the core's own bench; headroom.sp, a design bench; noise.sp, vdd_ac.sp, ramps.sp and short.sp, the datasheet testbenches; crossings.toml, the crossings for `make crossings` |
 | model/ | beico.va, the Verilog-A model |
 | layout/ | beico_core.py, the klayout.db script that draws the core; rules.py, the LU.b and wide-metal spacing checks |
-| tools/ | loop_gain.py, Middlebrook's double-injection loop gain; model_fit.py, the model's network and its fit; crossings.py, offset300.py, model_records.py and datasheet_records.py, the long records; plots.py, the datasheet plots |
+| tools/ | loop_gain.py, Middlebrook's double-injection loop gain; model_fit.py, the model's network and its fit; crossings.py, offset300.py, load_range.py, draws.py, model_records.py and datasheet_records.py, the long records, with runstate.py naming the commit they ran on; plots.py, the datasheet plots |
 | tests/ | pytest tests of the tools and rule checks; tests/faults/ the planted faults |
 | signoff/ | beico.toml, beico_core.toml, crossings.toml, datasheet.toml, the locked beico.limits.toml and the pending list |
-| doc/ | the datasheet and its plots, design review, design notes, the crossings, offset, model and datasheet records, the layout plot |
+| doc/ | the datasheet and its plots, design review, design notes, the crossings, offset, load-range, draws, model and datasheet records, the layout plot |
 
 BEICO has no logic, so no OpenROAD flow or logic testbench runs.
