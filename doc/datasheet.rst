@@ -78,13 +78,16 @@ Runs:
 
 * A: ``signoff run signoff/beico.toml`` in ``.ci/run`` on a clean clone of commit 93ad9b0 (SIGNOFF PASS).
 * B: ``make datasheet-records`` on commit 7be43f4, recorded in doc/datasheet_records.rst.
-* C: ``make model-records`` on commit 7be43f4, recorded in doc/model_records.rst.
+* C: ``make model-records`` on the revised model (run J's tree), recorded in doc/model_records.rst.
 * D: ``make crossings`` on commit 4afb6b3, recorded in doc/crossings.rst.
 * E: ``make offset300`` on commit 4afb6b3, recorded in doc/offset300.rst.
 * F: ``signoff run signoff/beico_core.toml`` in the same ``.ci/run`` as A (SIGNOFF PASS).
 * G: ``signoff run signoff/crossings.toml`` in the same ``.ci/run`` as A (SIGNOFF PASS).
 * H: ``make load-range`` on commit 4afb6b3, recorded in doc/load_range.rst.
 * I: ``make draws-ff-hot`` on commit 4afb6b3, recorded in doc/draws_ff_hot.rst.
+* J: ``signoff sim signoff/beico.toml model`` at the five corners on 2026-12-25, on the model as
+  revised to be fitted from the block responses alone (model/beico.va and tools/model_fit.py of
+  this revision). Run A used the model before that revision.
 
 D, E and H ran with the tools' own uncommitted changes (how crossings.py reads signoff's exit code,
 and the model fit's paths), which touch no netlist or bench. Commit 7be43f4 changed only the
@@ -195,14 +198,14 @@ largest transient step of three benches, which gave the same figures at tt, ss_c
      - extracted, A
    * - model against transistors, rejection at 1 MHz (dB)
      - at most 3
-     - 0.60
-     - 0.45
-     - 0.63
-     - 0.66
-     - 0.64
-     - 0.45
-     - 0.66
-     - model and extracted, A
+     - 1.88
+     - 2.84
+     - 3.19 (missed)
+     - 2.85
+     - 1.96
+     - 1.88
+     - 3.19
+     - model and extracted, J
    * - ground rejection, 10 MHz (dB), stretch
      - at least 20
      - 25.2
@@ -225,34 +228,34 @@ largest transient step of three benches, which gave the same figures at tt, ss_c
      - extracted, A
    * - loop gain of the model (dB)
      - at least 45
-     - 56.8
-     - 55.8
-     - 54.4
-     - 58.1
-     - 53.2
-     - 53.2
-     - 58.1
-     - model, A
+     - 57.0
+     - 55.4
+     - 53.6
+     - 58.2
+     - 53.7
+     - 53.6
+     - 58.2
+     - model, J
    * - phase margin of the model, VSENSE cut (deg)
      - at least 55
-     - 69.6
-     - 69.7
-     - 73.9
-     - 63.6
-     - 65.7
-     - 63.6
-     - 73.9
-     - model, A
+     - 71.1
+     - 71.9
+     - 75.0
+     - 66.4
+     - 67.3
+     - 66.4
+     - 75.0
+     - model, J
    * - unity-gain frequency of the model (MHz)
      - at least 20
-     - 35.3
+     - 32.8
+     - 25.4
      - 27.9
-     - 30.2
-     - 41.8
-     - 41.5
-     - 27.9
-     - 41.8
-     - model, A
+     - 40.2
+     - 39.4
+     - 25.4
+     - 40.2
+     - model, J
 
 The stretch rows gate nothing; both are met at every corner.
 
@@ -324,15 +327,17 @@ Ground rejection against frequency
 
 .. image:: plots/ground_rejection.png
 
-Rejection is flat at 59 to 80 dB up to about 10 to 100 kHz and falls above it, through 46 to 48 dB
-at 1 MHz, to its least value of 7.9 to 11.4 dB between 50 and 71 MHz (model, run C). The curves are the Verilog-A model at each corner and
-the dots the transistors (run C). Bounce with most of its energy above 10 MHz is therefore
-attenuated by as little as 8 dB. The step response below shows how a fast edge reaches VOUT.
+Rejection is flat at 59 to 66 dB up to about 100 kHz and falls above it, through 44 to 46 dB at 1
+MHz, to its least value of 11.0 to 15.6 dB between 50 and 71 MHz (model, run C). The model is 1.9
+to 3.2 dB pessimistic at 1 MHz (run J). The curves are the Verilog-A model at each corner and the
+dots the transistors (run C). Bounce with most of its energy above 10 MHz is therefore attenuated
+by as little as 11 dB in the model, and the model carries less of a fast VSS edge than the
+transistors do. The step response below shows how a fast edge reaches VOUT.
 
 .. image:: plots/vss_step.png
 
-The model's peaks on 50 mV steps with 200 ps edges are 7.9 to 11.4 mV against 8.3 to 12.0 mV for
-the transistors (run C).
+The model's peaks on 50 mV steps with 200 ps edges are 4.7 to 8.9 mV against 8.3 to 12.0 mV for
+the transistors (run C), so take fast VSS edges from the transistor benches.
 
 Loop gain
 ---------
@@ -426,67 +431,105 @@ estimates.
 The Verilog-A model
 -------------------
 
-model/beico.va is the view for system simulation. It has BEICO's pins and carries the pair's
-transconductance with its tanh slew limit, the G node's conductance and capacitance, the cascode's
-current-buffer path with its body and drain terms to VSS, the NCAS diode's body term, the mirror's
-output conductance on both sides, the output stage, Cc, the divider and the input offset. Compile
-it with ``make model`` (OpenVAF), load build/model/beico.osdi with ``pre_osdi`` and instantiate it
-as ``N1 VDD VSS VSSQ VREF VOUT VSENSE beico_model`` with a ``.model beico_model beico`` card.
-The model testbench (``signoff sim signoff/beico.toml model --corner CORNER``) writes the fitted
-card for a corner into model_parameters.txt in its run folder.
+model/beico.va is the view for system simulation. It has BEICO's pins, and its header gives the
+loop's DC gain, its poles, the compensation zero and the ground path as formulas of its named
+parameters: the pair with its tanh slew limit and its body term from the n-well, the wide-swing
+mirror with its level shift and sinks, the output cascode's current-buffer path with its body and
+drain terms, the NCAS diode's body term, the output stage, Cc, the reference, the divider and the
+input offset. Compile it with ``make model`` (OpenVAF), load build/model/beico.osdi with
+``pre_osdi`` and instantiate it as ``N1 VDD VSS VSSQ VREF VOUT VSENSE beico_model`` with a
+``.model beico_model beico`` card. The model testbench (``signoff sim signoff/beico.toml model
+--corner CORNER``) writes the fitted cards for a corner into its run folder, one for VSS at VSSQ
+(model_parameters_vss_0.txt) and one for each held level.
 
-The model's own figures at the five corners (rejection, slew, output error and fit error from run A;
-output range from run C):
+The parameters come from block runs alone: the testbench finds the operating point and the input
+offset from the blocks, drives each block port in turn (VSS and VDD among them) and fits the
+network to the port currents and the FB and PB levels. Against the transistors at the same corner
+(run J):
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - model against transistors
+     - limit
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
-   * - ground rejection at 1 MHz (dB)
-     - 47.2
-     - 46.3
-     - 47.4
-     - 47.4
-     - 46.6
-   * - slew, smaller of rising and falling (V/us)
-     - 33.1
-     - 19.4
-     - 27.8
-     - 40.2
-     - 41.5
-   * - output error VOUT - 2 VREF (mV)
-     - 1.07
-     - 0.51
-     - 1.58
-     - 0.90
-     - 1.76
-   * - output range, tracking 2 VREF within 12 mV (V)
-     - 0.021 to 1.174
-     - 0.016 to 1.028
-     - 0.052 to 1.063
-     - 0.018 to 1.290
-     - 0.072 to 1.311
-   * - rms error of the fit on the block responses
-     - 0.066
-     - 0.082
-     - 0.070
+   * - 1 MHz ground rejection, magnitude (dB)
+     - at most 3
+     - 1.88
+     - 2.84
+     - 3.19
+     - 2.85
+     - 1.96
+   * - 1 MHz ground rejection, phase (deg)
+     - at most 15
+     - 3.5
+     - 15.3
+     - 19.9
+     - 7.6
+     - 3.6
+   * - the same, VSS held -50 mV (dB / deg)
+     - 3 / 15
+     - 2.72 / 28.5
+     - 3.03 / 16.0
+     - 3.22 / 24.3
+     - 1.86 / 0.7
+     - 1.92 / 5.3
+   * - the same, VSS held +50 mV (dB / deg)
+     - 3 / 15
+     - 2.86 / 6.2
+     - 0.38 / 11.4
+     - 3.29 / 37.5
+     - 2.75 / 1.8
+     - 1.75 / 18.6
+   * - 1 MHz VDD rejection (dB)
+     - at most 3
+     - 0.17
+     - 0.07
+     - 0.31
+     - 0.17
+     - 0.33
+   * - 50 mV VSS step, peak (%)
+     - at most 20
+     - 32
+     - 43
+     - 40
+     - 43
+     - 26
+   * - slew (%)
+     - at most 20
+     - 3.1
+     - 6.2
+     - 4.4
+     - 5.5
+     - 4.0
+   * - systematic input offset (mV)
+     - at most 0.5
+     - 0.001
+     - 0.001
+     - 0.001
+     - 0.002
+     - 0.006
+   * - rms error of the fit, worst of the three VSS levels
+     - below 0.1
      - 0.067
-     - 0.069
+     - 0.070
+     - 0.064
+     - 0.066
+     - 0.068
 
-The model is a small-signal network around BEICO's operating point with three large-signal
-limits: the pair's slew limit, M2's cut-off and a clamp of VOUT at the range that the output
-stage reached in its own block run. Use it for small signals, ground disturbances with equal
-grounds and steps of up to a few hundred millivolts. It does not model start-up, noise or mismatch.
-Its network has no node for the mirror's level shift, so the fit lumps it into the mirror's other
-terms. The fit drives no VDD and holds VSS only at VSSQ, so the model's VDD terms are not fitted,
-its supply rejection is not a figure to rely on, and it is compared with the transistors only on
-the magnitude of the 1 MHz ground rejection with equal grounds. Its output error is the
-transistors' own, copied from the closed-loop run.
+The model covers the loop's gain, poles and zero, the ground path with equal and held grounds, the
+VDD path, the slew and the systematic offset. It is 1.9 to 3.2 dB pessimistic on 1 MHz ground
+rejection, which is well above the 36 dB row in both, its phase there is up to 37 deg off with
+VSS held, and its peaks on fast VSS steps are 26 to 43 % low, because its network carries less of
+VSS into G above 100 MHz than the transistors do. Use it for small signals, supply and ground
+disturbances below about 10 MHz and steps of up to a few hundred millivolts, and take VSS steps
+with fast edges from the transistor benches. It does not model start-up, noise or mismatch beyond
+the systematic offset. Its large-signal limits are the pair's slew limit, M2's cut-off and a clamp
+of VOUT at the range that the output stage reached in its own block run.
 
 Limits of use
 -------------

@@ -283,6 +283,50 @@ Runs: ``signoff sim signoff/beico.toml model`` and ``loop`` at the five corners 
 commit 4afb6b3 with the fault's patch, and the model fit on the nominal circuit's block runs from
 the same commit.
 
+Verilog-A model from the block responses alone
+----------------------------------------------
+The fit no longer follows the joined VSS-to-VOUT response of the block runs, which was the compared
+figure in all but name. Fitted to the block responses alone, the former network agreed with the
+transistors to 2.3, 2.8, 4.3, 2.0 and 2.8 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (the model
+fit on the block runs of commit 4afb6b3). Its mirror took the lower devices' gates from D, where the
+circuit now has the level shift. With a node DG behind r_ls and c_ls, c_dg to VSS and the two sinks
+(g_s each, and g_sf from VDD - PB), the same runs gave -0.4 to +1.3 dB.
+
+The block runs now also drive VDD and hold VSS 50 mV below and above VSSQ, and every level is fitted
+on its own. With VDD driven the fit left 0.5 to 0.7 of rms error on the VDD responses and 0.155 in
+all, because nothing in the network carried VDD into G, D and FB, or PB's level into VOUT. The pair's
+body term from its n-well on VDD (gmb_p, about 0.2 mS), the reference's output conductance from PB
+to VSS (g_pb_vss, about 2 uS) and the load's drain capacitance to its n-well (c_out_vdd) took it to
+0.062 at tt. c_x then ended at the fit's lower bound at ss_cold, ff_cold and ff_hot, which the fit
+refuses; it is now pulled weakly towards its starting value like the other loosely set parameters.
+On the circuit with Cc at half its area (the planted fault cc_half_area), c_well and c_n then ended
+at that bound at ss_cold, ff_cold and ff_hot, so the model rows gave no figure there, which is no
+catch; both are pulled the same way now, which moved the nominal 1 MHz figures of the fitted network
+by under 0.1 dB. Runs: the model testbench at the five corners, on the tree and on a copy with the
+fault's patch, and the fit on their block runs.
+
+The model rows of ``signoff sim signoff/beico.toml model`` at the five corners (2026-12-25, the
+working tree of this revision) leave the model 1.9 to 3.2 dB pessimistic at 1 MHz with equal
+grounds, with phase errors of 3.5 to 20 deg, and 0.4 to 3.3 dB and up to 37 deg with VSS held. VDD
+rejection agrees within 0.4 dB and 2.2 deg, the slew within 7 % and the offset within 0.01 mV, but
+the model's VSS step peaks are 26 to 43 % low. Three attempts on the fit's weights, at tt and ss_hot on
+the same block runs, with the network's 1 MHz response against the transistors' (magnitude, phase):
+
+- VSS's responses from 0.3 to 3 MHz weighted three times (the present fit): +1.9 dB, +3.8 deg and
+  +3.3 dB, +19.6 deg with equal grounds; +2.8 dB, +26.5 deg and +3.1 dB, +31.4 deg with VSS held
+  -50 mV.
+- The same band weighted ten times: +3.4 dB, +8.3 deg and +3.5 dB, +17.2 deg; +3.1 dB, +22.5 deg
+  and +3.5 dB, +23.6 deg.
+- Every drive's responses from 0.3 to 3 MHz weighted three times: +3.6 dB, +7.2 deg and +3.9 dB,
+  +37.3 deg; +2.6 dB, +4.3 deg and +4.0 dB, +18.2 deg.
+
+None holds 3 dB and 15 deg everywhere, so the weights stay as they were, and the rows that miss
+are pending with their figures. Joined as the buffer joins them (with VREF held), the block runs
+themselves give 47.1 dB and -119 deg at tt and 47.4 dB and -121 deg at ss_hot, against the
+transistors' 47.8 dB and -122 deg and 48.1 dB and -125 deg, so the runs carry the answer and the
+network's structure is what falls short: the low step peaks point at a path from VSS into G above 100 MHz,
+where the fit leaves 0.2 to 0.5 of relative error on the core's G current per volt of VSS.
+
 Third round: headroom over mismatch with VSS held off VSSQ
 -----------------------------------------------------------
 The notes below come from ``signoff sim --schematic`` runs of copies of the tree with the sizes

@@ -206,9 +206,9 @@ Review of the first release and of the plan revised after it
 Findings M1 to M9 came from a review of the first release, which had signed off with its rows
 judged at nominal; P1 to P5 from a review of the plan revised after it. The figures of the fixes
 are from ``signoff run signoff/beico.toml`` and ``signoff run signoff/crossings.toml`` in ``.ci/run`` on a
-clean clone of commit 93ad9b0 (extracted core, other blocks from their schematics) unless the entry names another run. M4 to M7 and P4 concern the Verilog-A model
-and are open until its revision; P2 and P3 concern the trim, and P5 the sg13_hv version, which
-are not built yet.
+clean clone of commit 93ad9b0 (extracted core, other blocks from their schematics) unless the entry names another run. The entries on the Verilog-A model (M4 to
+M7 and P4) name ``signoff sim signoff/beico.toml model`` at the five corners on the revised model,
+2026-12-25. P2 and P3 concern the trim, and P5 the sg13_hv version, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -252,21 +252,34 @@ are not built yet.
    * - M4
      - The fit's heaviest target is the joined VSS-to-VOUT response, so a wrong ground-path model
        can still agree.
-     - Open: the model's revision.
-     - model bench at the five corners; a planted model fault (to come)
+     - The fit follows the blocks' own port responses alone. Its network gained the level shift's
+       node DG with its sinks, the pair's body term from VDD, the reference's output conductance
+       and the load's capacitance to its n-well, and leaves 0.06 to 0.07 of rms error. The model
+       is then 1.9 to 3.2 dB pessimistic at 1 MHz, so the locked 3 dB row misses at ss_hot and is
+       pending with three recorded attempts (doc/design_notes.rst).
+     - model bench at the five corners; fault ``model_body_terms``, which removes both body terms
+       from model/beico.va and fails the model_network row
    * - M5
      - Every model comparison is a magnitude.
-     - Open: the model's revision.
-     - model bench (to come)
+     - The bench compares the complex 1 MHz response; the project's model_phase row holds the
+       phase within 15 deg. It misses at ss_cold and ss_hot (15.3 and 19.9 deg) and is pending.
+     - model bench; tests/test_model_fit.py refuses a sign-flipped response and the network
+       without Cc
    * - M6
      - No block run drives VDD or holds VSS off VSSQ; the operating point and offset are copied
        from the closed-loop run.
-     - Open: the model's revision.
-     - model bench; model records (to come)
+     - The block runs drive VDD and hold VSS 50 mV below and above VSSQ; the operating point and
+       the systematic offset come from the blocks by a search on block runs. VDD rejection agrees
+       within 0.4 dB, the slew within 7 % and the offset within 0.01 mV; the step peak is 26 to
+       43 % low and pending.
+     - model bench rows model_vdd_rejection, model_step, model_slew, model_offset; model records
    * - M7
      - The model reads like a fitted netlist.
-     - Open: the model's revision.
-     - reading model/beico.va (to come)
+     - The header of model/beico.va states the DC loop gain, the poles, the compensation zero
+       gm_c / (2 pi cc), the level shift's zero and pole and the ground path's terms as formulas
+       of named parameters, and the analog block computes them under those names. A parameter
+       that ends at a bound of the fit fails the fit.
+     - reading model/beico.va; tests/test_model_fit.py (a parameter at a bound)
    * - M8
      - 55 deg held only up to about 12.5 pF at ff_hot; the datasheet stated no load range.
      - The largest load in parallel with 5 kOhm holding 55 deg is 20.2 pF at tt, 18.0 pF at
@@ -299,8 +312,11 @@ are not built yet.
      - the trim's loop bench and search (to come)
    * - P4
      - The model is compared only with equal grounds, and its offset never.
-     - Open: the model's revision.
-     - model bench rows with VSS held and on offset (to come)
+     - Rows on magnitude and phase with VSS held 50 mV below and above VSSQ, each on its own fit,
+       and on the offset. The offset holds; the VSS-held rows miss at some corners (up to 3.29 dB
+       and 37.5 deg) and are pending.
+     - model bench rows model_agreement_vss_below and _above, model_phase_vss_below and _above,
+       model_offset
    * - P5
      - The sg13_hv budget is 2.75 times the power row.
      - Later: the sg13_hv version.

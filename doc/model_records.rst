@@ -1,7 +1,7 @@
 Model records
 =============
 
-These records were made with ``make model-records`` on commit 7be43f4. The model was fitted at each
+These records were made with ``make model-records`` on commit 74740c1 with uncommitted changes to its inputs. The model was fitted at each
 corner by the model testbench (``signoff sim signoff/beico.toml model``) from block runs with the
 extracted core, and each record below was then run on the fitted model with the receiver
 termination (10 pF in parallel with 5 kOhm) and VREF fed through 1 kOhm. The transistor rows come
@@ -13,7 +13,7 @@ second stage's G sweep gave. Its output range and large steps therefore follow t
 and not the transistors' own large-signal behaviour, and its VSS steps are the small-signal response
 to a 50 mV step.
 
-The least rejection of the model from 1 kHz to 1 GHz is 7.9 dB. The specification judges
+The least rejection of the model from 1 kHz to 1 GHz is 11.0 dB. The specification judges
 ground rejection at 1 MHz (at least 36 dB) and, as a stretch row, at 10 MHz (at least 20 dB),
 and sets no limit at other frequencies.
 
@@ -27,41 +27,41 @@ and sets no limit at other frequencies.
      - ff_cold
      - ff_hot
    * - at 1 kHz
-     - 63.4
-     - 59.4
-     - 80.1
-     - 62.1
-     - 61.7
+     - 65.5
+     - 58.8
+     - 65.0
+     - 59.9
+     - 60.1
    * - at 1 MHz
-     - 47.2
-     - 46.3
-     - 47.4
-     - 47.4
-     - 46.6
+     - 45.9
+     - 43.9
+     - 44.9
+     - 45.2
+     - 45.3
    * - at 10 MHz
-     - 25.1
-     - 23.6
-     - 23.5
-     - 26.4
+     - 27.4
+     - 25.0
+     - 25.0
      - 25.9
+     - 26.5
    * - at 100 MHz
-     - 10.7
-     - 13.9
-     - 10.8
-     - 10.0
-     - 8.6
+     - 14.3
+     - 17.5
+     - 14.4
+     - 13.7
+     - 11.5
    * - at 1 GHz
-     - 24.8
-     - 27.8
-     - 25.6
-     - 23.9
-     - 22.8
+     - 29.2
+     - 29.9
+     - 28.6
+     - 29.3
+     - 27.4
    * - least, 1 kHz to 1 GHz
-     - 9.7
-     - 11.4
-     - 9.8
-     - 9.1
-     - 7.9
+     - 13.2
+     - 15.6
+     - 13.4
+     - 13.1
+     - 11.0
    * - where the least lies (MHz)
      - 63
      - 50
@@ -81,11 +81,11 @@ and sets no limit at other frequencies.
      - 26.6
      - 26.2
    * - model agreement at 1 MHz (model bench)
-     - 0.60
-     - 0.45
-     - 0.63
-     - 0.66
-     - 0.64
+     - 1.88
+     - 2.84
+     - 3.19
+     - 2.85
+     - 1.96
 
 .. list-table:: VSS steps of 50 mV with 200 ps edges, peak on VOUT (mV)
    :header-rows: 1
@@ -97,11 +97,11 @@ and sets no limit at other frequencies.
      - ff_cold
      - ff_hot
    * - model
-     - 10.0
-     - 7.9
-     - 10.4
-     - 9.8
-     - 11.4
+     - 7.1
+     - 4.7
+     - 6.5
+     - 5.7
+     - 8.9
    * - transistors (gnd_step)
      - 10.4
      - 8.3
@@ -119,29 +119,29 @@ and sets no limit at other frequencies.
      - ff_cold
      - ff_hot
    * - slew, rising (V/us)
-     - 39.1
-     - 19.4
-     - 33.1
-     - 41.7
-     - 49.4
+     - 42.8
+     - 20.0
+     - 36.7
+     - 44.3
+     - 56.6
    * - slew, falling (V/us)
-     - 33.3
-     - 24.2
-     - 27.8
-     - 40.4
-     - 41.5
+     - 37.1
+     - 25.8
+     - 31.5
+     - 45.9
+     - 47.8
    * - 1 % settling, rising (ns)
-     - 35
-     - 143
-     - 44
-     - 29
      - 27
-   * - 1 % settling, falling (ns)
+     - 150
      - 38
-     - 49
-     - 47
-     - 29
-     - 29
+     - 24
+     - 18
+   * - 1 % settling, falling (ns)
+     - 30
+     - 42
+     - 41
+     - 25
+     - 21
 
 .. list-table:: Output range of the model, VOUT within 12 mV of 2 VREF on a VREF sweep (V)
    :header-rows: 1
@@ -153,14 +153,14 @@ and sets no limit at other frequencies.
      - ff_cold
      - ff_hot
    * - lowest VOUT
-     - 0.021
+     - 0.020
      - 0.016
-     - 0.052
-     - 0.018
-     - 0.072
+     - 0.059
+     - 0.017
+     - 0.070
    * - highest VOUT
      - 1.174
-     - 1.028
-     - 1.063
-     - 1.290
-     - 1.311
+     - 1.027
+     - 1.062
+     - 1.289
+     - 1.313

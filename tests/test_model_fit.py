@@ -125,3 +125,54 @@ def test_short_band_fails(known, tmp_path):
     write_runs(tmp_path, model_fit.block_responses(known, frequency), frequency=frequency)
     with pytest.raises(model_fit.FitError, match="the fit needs"):
         model_fit.fit(model_fit.read_runs(tmp_path), report=print)
+
+
+def test_fitted_network_agrees_with_the_circuit(fitted, known):
+    # the fitted network against the known circuit, the comparison that the model testbench makes
+    p, _ = fitted
+    frequency = [1e6]
+    for drive in ("vss", "vdd"):
+        model = model_fit.buffer_response(p, frequency, drive)[0]
+        reference = model_fit.buffer_response(known, frequency, drive)[0]
+        assert model_fit.agrees(model, reference), model_fit.compare(model, reference)
+
+
+def test_sign_flipped_response_is_refused(known):
+    # VSS mirrored about VSSQ inside a model: the same magnitude, the phase 180 deg away
+    reference = model_fit.buffer_response(known, [1e6])[0]
+    magnitude, phase = model_fit.compare(-reference, reference)
+    assert abs(magnitude) < 1e-9
+    assert abs(abs(phase) - 180) < 1e-6
+    assert not model_fit.agrees(-reference, reference)
+
+
+def read_card(path):
+    card = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, _, value = line.partition("=")
+            card[name.strip()] = float(value)
+    return card
+
+
+def test_network_without_cc_is_refused():
+    # the network fitted at tt with the compensation capacitor left out
+    fitted_tt = read_card(Path(__file__).parent / "cases" / "model_card_tt.txt")
+    reference = model_fit.buffer_response(fitted_tt, [1e6])[0]
+    model = model_fit.buffer_response(dict(fitted_tt, cc=1e-18), [1e6])[0]
+    print("without Cc: %.2f dB, %.1f deg" % model_fit.compare(model, reference))
+    assert not model_fit.agrees(model, reference)
+
+
+def test_zero_response_cannot_be_compared(known):
+    reference = model_fit.buffer_response(known, [1e6])[0]
+    with pytest.raises(model_fit.FitError, match="zero or not finite"):
+        model_fit.compare(0, reference)
+
+
+def test_parameter_at_a_bound_fails(known, tmp_path):
+    # a circuit with no capacitance from PB to VSS drives c_pb_vss to the fit's floor
+    circuit_without = dict(known, c_pb_vss=1e-20)
+    write_runs(tmp_path, model_fit.block_responses(circuit_without, FREQUENCY))
+    with pytest.raises(model_fit.FitError, match="ended at a bound"):
+        model_fit.fit(model_fit.read_runs(tmp_path), report=print)

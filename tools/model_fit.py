@@ -11,10 +11,10 @@ import numpy as np
 from loop_gain import read_wrdata
 
 # Terminals that the block testbench drives, in the order of its runs. The block testbench holds
-# every block port of beico_cut at its closed-loop operating point and drives one at a time: VSS,
-# VREF, VSENSE (through the divider to FB), the core's G, the second stage's G, VOUT, and last an
-# AC current into PB.
-DRIVES = ("vss", "vref", "vsense", "g_core", "g_stage2", "vout", "pb")
+# every block port of beico_cut at the operating point that the blocks give and drives one at a
+# time: VSS, VDD, VREF, VSENSE (through the divider to FB), the core's G, the second stage's G,
+# VOUT, and last an AC current into PB.
+DRIVES = ("vss", "vdd", "vref", "vsense", "g_core", "g_stage2", "vout", "pb")
 
 # Responses of each run: the currents that the sources push into the blocks at the held ports, and
 # the block-terminal voltages FB and PB, which no source holds.
@@ -48,11 +48,18 @@ PARAMETERS = {
     "c_gd_pair": 2e-14,  # gate-to-drain capacitance of each pair side, G and D to TAIL
     "c_in": 2e-13,       # gate-to-source capacitance of each pair side, FB and VREF to TAIL
     "c_well": 1e-13,     # drain junctions of each pair side to the n-well, G and D to VDD
+    "gmb_p": 2e-4,       # body transconductance of each pair side, the n-well on VDD against TAIL
     # wide-swing mirror, both sides
     "gm_n": 1e-3,        # lower devices
     "g_o": 5e-6,         # lower devices' output conductance
     "c_d": 6e-14,        # diode node D to VSS
     "c_xd": 1.5e-13,     # diode-side cascode source to VSS
+    # level shift from D to the lower devices' gates DG, and its sinks at DG and G
+    "r_ls": 2.6e4,       # level-shift resistor, D to DG
+    "c_ls": 5e-13,       # capacitor across it
+    "c_dg": 5e-13,       # DG to VSS, the lower devices' gates
+    "g_s": 1e-7,         # output conductance of each sink, DG and G to VSS
+    "g_sf": 1e-6,        # each sink's current per volt of VDD - PB
     # output cascode, the current buffer of Cc
     "gm_c": 1.5e-3,      # cascode gate transconductance
     "gmb_c": 3e-4,       # cascode body transconductance, body on VSS
@@ -77,10 +84,12 @@ PARAMETERS = {
     "c_z": 1e-12,        # damping capacitor to VSS
     "c_gd2": 5e-15,      # G to VOUT through the cascoded M2
     "c_out": 5e-13,      # VOUT to VSS, the second stage's drains
+    "c_out_vdd": 1e-13,  # VOUT to VDD, the load's drains to its n-well
     "c_gd3": 3e-13,      # VOUT to PB, the load's gate-to-drain capacitance
     # current reference
     "g_ref": 1e-4,       # PB's conductance to VDD, the reference's diode
     "g_ref_vss": 3e-6,   # current into PB per volt of VSS
+    "g_pb_vss": 2e-6,    # PB to VSS, the reference's output conductance
     "c_pb": 1e-12,       # PB to VDD, the gates of every PMOS mirror
     "c_pb_vss": 5e-14,   # PB to VSS, its wire and the reference's drains
     # divider
@@ -96,22 +105,23 @@ PARAMETERS = {
 HELD = {"r_top", "r_bottom"}
 
 # parameters whose sign the data decide
-SIGNED = {"g_ref_vss", "g_f"}
+SIGNED = {"g_ref_vss", "g_f", "g_sf"}
 
 # parameters held loosely by the data, pulled towards their starting value
 # The diode-side devices and the mirror pole's split between gm_n and c_d appear at the terminals
 # only as ratios, so a weak pull keeps them physical without moving the fit.
 LOOSE = {"gm_n", "c_d", "c_xd", "g_o", "c_gd_pair", "c_in", "c_tail", "c_tail_pb", "g_tail",
          "g_f", "c_g2", "c_gd2", "c_cc_plate", "c_out", "c_fb", "c_sense", "gmb_b", "g_b", "gm_c",
-         "gmb_c", "gds_c"}
+         "gmb_c", "gds_c", "r_ls", "c_ls", "c_dg", "g_s", "g_sf", "c_gb", "c_out_vdd", "c_x", "c_well", "c_n"}
 
 # responses that the fit follows
 # Left out are couplings that stay under 1 % of the port's own response across the band (the second
-# stage's G from VREF, VSENSE and PB, VSENSE's current from VREF and from the core's G, PB from the
+# stage's G from VDD, VREF, VSENSE and PB, VSENSE's current from VREF and from the core's G, PB from the
 # second stage's G through the cascode bias of M2 and from VOUT) and VSS's
 # pull on VSENSE through the divider's substrate capacitance, which the held VSENSE absorbs.
 FITTED = {
     "vss": ("i_g_core", "i_g_stage2", "i_vout", "v_fb", "v_pb"),
+    "vdd": ("i_g_core", "i_vout", "v_fb", "v_pb"),
     "vref": ("i_g_core", "i_vout", "v_fb", "v_pb"),
     "vsense": ("i_g_core", "i_vout", "i_vsense", "v_fb", "v_pb"),
     "g_core": ("i_g_core", "i_vout", "v_fb", "v_pb"),
@@ -123,14 +133,13 @@ FITTED = {
 # VSS's responses near 1 MHz, where the ground rejection is judged, count three times
 GROUND_BAND = (3e5, 3e6)
 GROUND_WEIGHT = 3.0
-
-# The blocks' responses, joined as the buffer joins them, give VSS to VOUT. The fit follows that
-# combination as well, with this weight on its relative error at each frequency, because ground
-# rejection is a near-cancellation of G's conductance against its current from VSS, which a few
-# per cent of error in either moves by several dB.
-CLOSED_BAND = (1e3, 1e8)
-CLOSED_WEIGHT = 10.0
 PRIOR_WEIGHT = 0.02
+
+# bounds of the fit, by the parameter's kind; a parameter that ends within BOUND_MARGIN (in log) of
+# a bound has not been found by the block responses, and the fit fails
+BOUNDS = {"g": (1e-10, 1.0), "c": (1e-17, 1e-9), "r": (1.0, 1e8)}
+SIGNED_BOUND = 1e-2
+BOUND_MARGIN = 0.01
 
 
 @dataclass
@@ -203,6 +212,9 @@ def elements(p):
         ("c", p["c_well"], ("d", "vdd")),
         ("c", p["c_in"], ("fb", "tail")),
         ("c", p["c_in"], ("vref", "tail")),
+        # body term of each side: a higher n-well takes current from both
+        ("vccs", p["gmb_p"], ("g_core", "tail", "vdd", "tail")),
+        ("vccs", p["gmb_p"], ("d", "tail", "vdd", "tail")),
 
         # tail current from PB
         ("vccs", p["g_tail"], ("vdd", "tail", "vdd", "pb")),
@@ -213,16 +225,26 @@ def elements(p):
         ("vccs", p["gm_c"], ("d", "xd", "ncas", "xd")),
         ("vccs", p["gmb_c"], ("d", "xd", "vss", "xd")),
         ("vccs", p["gds_c"], ("d", "xd", "d", "xd")),
-        ("vccs", p["gm_n"], ("xd", "vss", "d", "vss")),
+        ("vccs", p["gm_n"], ("xd", "vss", "dg", "vss")),
         ("vccs", p["g_o"], ("xd", "vss", "xd", "vss")),
         ("c", p["c_d"], ("d", "vss")),
         ("c", p["c_xd"], ("xd", "vss")),
+
+        # level shift: the lower devices' gates DG hang from D through r_ls and c_ls, and a sink on
+        # NBIAS draws the same current from DG and from G
+        ("g", 1 / p["r_ls"], ("d", "dg")),
+        ("c", p["c_ls"], ("d", "dg")),
+        ("c", p["c_dg"], ("dg", "vss")),
+        ("g", p["g_s"], ("dg", "vss")),
+        ("g", p["g_s"], ("g_core", "vss")),
+        ("vccs", p["g_sf"], ("dg", "vss", "vdd", "pb")),
+        ("vccs", p["g_sf"], ("g_core", "vss", "vdd", "pb")),
 
         # mirror, output side: cascode from G to X, lower device from X to VSS
         ("vccs", p["gm_c"], ("g_core", "x", "ncas", "x")),
         ("vccs", p["gmb_c"], ("g_core", "x", "vss", "x")),
         ("vccs", p["gds_c"], ("g_core", "x", "g_core", "x")),
-        ("vccs", p["gm_n"], ("x", "vss", "d", "vss")),
+        ("vccs", p["gm_n"], ("x", "vss", "dg", "vss")),
         ("vccs", p["g_o"], ("x", "vss", "x", "vss")),
         ("c", p["c_x"], ("x", "vss")),
         ("c", p["c_g"], ("g_core", "vss")),
@@ -248,6 +270,7 @@ def elements(p):
         ("c", p["c_z"], ("gz", "vss")),
         ("c", p["c_gd2"], ("g_stage2", "vout")),
         ("c", p["c_out"], ("vout", "vss")),
+        ("c", p["c_out_vdd"], ("vout", "vdd")),
         ("c", p["c_gd3"], ("vout", "pb")),
 
         # reference: PB's diode to VDD and its pull from VSS
@@ -255,6 +278,7 @@ def elements(p):
         ("vccs", p["g_ref_vss"], ("vdd", "pb", "vss", "vssq")),
         ("c", p["c_pb"], ("pb", "vdd")),
         ("c", p["c_pb_vss"], ("pb", "vss")),
+        ("g", p["g_pb_vss"], ("pb", "vss")),
 
         # divider
         ("g", 1 / p["r_top"], ("vsense", "fb")),
@@ -306,7 +330,7 @@ def node_voltages(matrix, held, injected):
 
 
 BLOCK_HELD = ("vdd", "vss", "vref", "vsense", "g_core", "g_stage2", "vout")
-BLOCK_FREE = ("fb", "pb", "tail", "d", "xd", "x", "ncas", "gz")
+BLOCK_FREE = ("fb", "pb", "tail", "d", "dg", "xd", "x", "ncas", "gz")
 
 
 def block_responses(p, frequency):
@@ -341,14 +365,21 @@ def buffer_stamps(p):
                      ("g", 1 / LOAD["r_ref"], ("vref", "vssq"))]
 
 
+BUFFER_NODES = ("vdd", "vss", "vref", "vout", "g", "fb", "pb", "tail", "d", "dg", "xd", "x", "ncas", "gz")
+
+
+def buffer_response(p, frequency, drive="vss"):
+    """VOUT per volt of VSS or VDD (drive), complex, of the model's network in the buffer."""
+    matrix = admittance(buffer_stamps(p), BUFFER_NODES, frequency)
+    held = np.zeros((len(frequency), 2), dtype=complex)
+    held[:, BUFFER_NODES.index(drive)] = 1
+    voltage = node_voltages(matrix, held, np.zeros((len(frequency), len(BUFFER_NODES) - 2), dtype=complex))
+    return voltage[:, BUFFER_NODES.index("vout")]
+
+
 def ground_rejection_db(p, frequency):
     """VSS to VOUT of the model in the buffer, as -20 log10 |VOUT / VSS|."""
-    nodes = ("vdd", "vss", "vref", "vout", "g", "fb", "pb", "tail", "d", "xd", "x", "ncas", "gz")
-    matrix = admittance(buffer_stamps(p), nodes, frequency)
-    held = np.zeros((len(frequency), 2), dtype=complex)
-    held[:, 1] = 1
-    voltage = node_voltages(matrix, held, np.zeros((len(frequency), len(nodes) - 2), dtype=complex))
-    return -20 * np.log10(np.abs(voltage[:, nodes.index("vout")]))
+    return -20 * np.log10(np.abs(buffer_response(p, frequency)))
 
 
 def closed_ground_response(responses, frequency):
@@ -412,6 +443,14 @@ def starting_values(measured, frequency, cc_at=None):
     return p
 
 
+def bounds(name):
+    """The fit's bounds on a parameter, by the first letter of its name (g, c or r) or its sign."""
+    if name in SIGNED:
+        return -SIGNED_BOUND, SIGNED_BOUND
+    kind = "g" if name.startswith(("g", "i")) else name[0]
+    return BOUNDS[kind]
+
+
 def to_vector(p, names):
     return np.array([p[name] if name in SIGNED else math.log(p[name]) for name in names])
 
@@ -419,21 +458,34 @@ def to_vector(p, names):
 def from_vector(vector, names, base):
     p = dict(base)
     for name, value in zip(names, vector):
-        p[name] = value if name in SIGNED else math.exp(min(max(value, -90.0), 20.0))
+        low, high = bounds(name)
+        if name in SIGNED:
+            p[name] = min(max(value, low), high)
+        else:
+            p[name] = math.exp(min(max(value, math.log(low)), math.log(high)))
     return p
 
 
-def residuals(p, measurements, band, scales, start, names, closed=None):
+def at_bound(p, names):
+    """The parameters that ended at a bound of the fit."""
+    found = []
+    for name in names:
+        low, high = bounds(name)
+        if name in SIGNED:
+            near = abs(p[name]) >= high * (1 - BOUND_MARGIN)
+        else:
+            near = min(abs(math.log(p[name] / low)), abs(math.log(high / p[name]))) < BOUND_MARGIN
+        if near:
+            found.append(name)
+    return found
+
+
+def residuals(p, measurements, band, scales, start, names):
     frequency = measurements.frequency[band]
     model = block_responses(p, frequency)
     parts = []
     for key, scale in scales.items():
         error = (model[key] - measurements.responses[key][band]) / scale[band]
-        parts += [error.real, error.imag]
-    if closed is not None:
-        where, target = closed
-        joined = closed_ground_response({key: value[where] for key, value in model.items()}, frequency[where])
-        error = CLOSED_WEIGHT * (joined / target - 1)
         parts += [error.real, error.imag]
     for name in names:
         if name in LOOSE:
@@ -445,31 +497,27 @@ def residuals(p, measurements, band, scales, start, names, closed=None):
     return np.concatenate(parts)
 
 
-# The fit's paths, each from one starting point, tried in this order; the one that leaves the least
-# rms error on the block responses is kept. The fit has several minima: a start that is far off in
-# Cc, or the joined target pulling at the second stage before the block responses have placed it,
-# can end in one that leaves 0.1 to 0.3 of rms error where another path leaves 0.07. Each path is a
-# fixed sequence of Levenberg-Marquardt runs, so the fit is the same on every run.
+# The fit's paths, each a fixed sequence of Levenberg-Marquardt runs from one starting point; the
+# one that leaves the least rms error on the block responses is kept. A start far off in Cc can end
+# in another minimum, and fitting the second stage first on its own drive keeps the other blocks'
+# responses from pulling at it.
 #   cc_at: frequency for Cc's starting value (None: the lowest)
 #   steps: "stage2" the second stage's parameters alone on its own drive, "blocks" every parameter
-#          on the block responses alone, "joined" every parameter with the joined target too
 FIT_PATHS = (
-    (None, ("joined",)),
-    (3e6, ("joined",)),
-    (None, ("blocks", "joined")),
-    (3e6, ("blocks", "joined")),
-    (None, ("stage2", "joined")),
-    (3e6, ("stage2", "joined")),
+    (None, ("blocks",)),
+    (3e6, ("blocks",)),
+    (None, ("stage2", "blocks")),
+    (3e6, ("stage2", "blocks")),
 )
 STAGE2 = ("gm2", "g_o2", "g_load", "gm3", "c_g2", "r_z", "c_z", "c_gd2", "c_out", "c_gd3", "c_cc_plate")
 
 
-def levenberg_marquardt(measurements, band, scales, prior, p, names, closed, iterations, report):
+def levenberg_marquardt(measurements, band, scales, prior, p, names, iterations, report):
     """Levenberg-Marquardt on the named parameters from p, the others held; returns the parameters."""
     vector = to_vector(p, names)
 
     def cost_of(vector):
-        r = residuals(from_vector(vector, names, p), measurements, band, scales, prior, names, closed)
+        r = residuals(from_vector(vector, names, p), measurements, band, scales, prior, names)
         return r, float(r @ r)
 
     r, cost = cost_of(vector)
@@ -491,7 +539,7 @@ def levenberg_marquardt(measurements, band, scales, prior, p, names, closed, ite
             except np.linalg.LinAlgError:
                 damping *= 10
                 continue
-            trial = vector + delta
+            trial = to_vector(from_vector(vector + delta, names, p), names)
             r_trial, cost_trial = cost_of(trial)
             if np.isfinite(cost_trial) and cost_trial < cost:
                 relative = (cost - cost_trial) / cost
@@ -510,7 +558,7 @@ def levenberg_marquardt(measurements, band, scales, prior, p, names, closed, ite
 def fit(measurements, iterations=60, report=print):
     """Levenberg-Marquardt on the model's block responses along each of FIT_PATHS. Returns the
     parameters of the path with the least rms relative error on the block responses, and that
-    error, and fails when it is LARGEST_RMS or more."""
+    error. Fails when that error is LARGEST_RMS or more, or when a parameter ends at a bound."""
     frequency = measurements.frequency
     if frequency[0] > FIT_BAND[0] * 1.01 or frequency[-1] < FIT_BAND[1] * 0.99:
         raise FitError(f"the runs span {frequency[0]:g} to {frequency[-1]:g} Hz, the fit needs "
@@ -521,12 +569,7 @@ def fit(measurements, iterations=60, report=print):
         if not prior[name] > 0 or not math.isfinite(prior[name]):
             raise FitError(f"the block responses give no usable starting {name} ({prior[name]:g})")
     names = [name for name in PARAMETERS if name not in HELD]
-
-    inside = measurements.frequency[band]
-    where = (inside >= CLOSED_BAND[0]) & (inside <= CLOSED_BAND[1])
-    measured = {key: value[band] for key, value in measurements.responses.items()}
-    closed = (where, closed_ground_response(measured, inside)[where])
-    stage2_band, stage2_scales = band, {key: scales[key] for key in scales if key[0] == "g_stage2"}
+    stage2_scales = {key: scales[key] for key in scales if key[0] == "g_stage2"}
     count = sum(scale[band].size for scale in scales.values()) * 2
 
     def block_rms(p):
@@ -540,11 +583,9 @@ def fit(measurements, iterations=60, report=print):
             raise FitError(f"the block responses give no usable starting cc ({p['cc']:g})")
         for step in steps:
             if step == "stage2":
-                p = levenberg_marquardt(measurements, stage2_band, stage2_scales, prior, p, list(STAGE2), None,
-                                        iterations, report)
+                p = levenberg_marquardt(measurements, band, stage2_scales, prior, p, list(STAGE2), iterations, report)
             else:
-                p = levenberg_marquardt(measurements, band, scales, prior, p, names,
-                                        closed if step == "joined" else None, iterations, report)
+                p = levenberg_marquardt(measurements, band, scales, prior, p, names, iterations, report)
         rms = block_rms(p)
         start = "lowest frequency" if cc_at is None else f"{cc_at:g} Hz"
         report(f"fit: Cc started at the {start}, steps {' then '.join(steps)}: rms relative error {rms:.4g}")
@@ -556,7 +597,32 @@ def fit(measurements, iterations=60, report=print):
     if not rms < LARGEST_RMS:
         raise FitError(f"the fit leaves a rms relative error of {rms:.3g} on the block responses, "
                        f"above {LARGEST_RMS}, so the model does not describe them")
+    stuck = at_bound(p, names)
+    if stuck:
+        raise FitError("the fit failed: " + ", ".join(f"{name} = {p[name]:.3g}" for name in stuck)
+                       + " ended at a bound, so the block responses do not set it")
     return p, rms
+
+
+# comparison of complex responses
+
+MAGNITUDE_DB = 3.0
+PHASE_DEG = 15.0
+
+
+def compare(model, reference):
+    """Magnitude error in dB and phase error in degrees of one complex response against another."""
+    model, reference = complex(model), complex(reference)
+    if model == 0 or reference == 0 or not (math.isfinite(abs(model)) and math.isfinite(abs(reference))):
+        raise FitError(f"a response to compare is zero or not finite ({model}, {reference})")
+    ratio = model / reference
+    return 20 * math.log10(abs(ratio)), math.degrees(math.atan2(ratio.imag, ratio.real))
+
+
+def agrees(model, reference, magnitude_db=MAGNITUDE_DB, phase_deg=PHASE_DEG):
+    """Whether a model's complex response lies within the magnitude and phase limits of another."""
+    magnitude, phase = compare(model, reference)
+    return abs(magnitude) <= magnitude_db and abs(phase) <= phase_deg
 
 
 def main(arguments):

@@ -87,7 +87,6 @@ three blocks are not drawn; the core in them is extracted.
 | power (mW) | at most 1.5 at tt | 1.17 | | | | |
 | start-up settling (us) | at most 15 | 6.7 | 8.6 | 8.8 | 5.9 | 6.3 |
 | output error (mV) | at most 5 at tt, 12 elsewhere | 1.07 | 0.50 | 1.58 | 0.89 | 1.74 |
-| model against transistors, rejection at 1 MHz (dB) | at most 3 | 0.60 | 0.45 | 0.63 | 0.66 | 0.64 |
 | ground rejection, 10 MHz (dB), stretch | at least 20 | 25.2 | 23.5 | 23.5 | 26.6 | 26.2 |
 | 0.1 % settling of 200 mV (ns), stretch | at most 150 | 47 | 62 | 60 | 35 | 32 |
 
@@ -101,10 +100,8 @@ below / above VSSQ where two figures stand:
 | rejection, 1 MHz, VSS held (dB) | at least 36 | 48.1 / 45.9 | 47.1 / 45.5 | 48.1 / 45.0 | 48.2 / 46.5 | 47.8 / 40.6 |
 | VSS step peak (mV) | at most 15 | 10.6 | 8.7 | 11.0 | 10.5 | 12.2 |
 
-The model's own loop figures in the same run: loop gain 53.3 to 58.1 dB, phase margin 63.6 to
-73.9 deg and unity-gain frequency 27.9 to 41.8 MHz over the five corners, against limits of 45 dB,
-55 deg and 20 MHz. The rows with VSS held, the sampled step and the three rows on the model are the
-project's own, at the locked limits of the corresponding transistor rows. The sampled rows use
+The rows with VSS held and the sampled step are the project's own, at the locked limits of the
+corresponding transistor rows. The sampled rows use
 the mismatch liveness window, VOUT within 60 mV of 2 VREF, because a 2.4-sigma draw of offset puts
 VOUT 12.8 mV off; the output-error rows keep 12 mV.
 
@@ -113,14 +110,32 @@ release fell to 32.8 dB, no draw is under 36 dB: the worst is 39.3 dB of rejecti
 gain and 62.0 deg of phase margin (`make draws-ff-hot` on commit 4afb6b3, doc/draws_ff_hot.rst).
 
 The Verilog-A model (model/beico.va) is fitted at each corner by the model testbench
-(benches/model.py, a command bench). It holds every block port of beico_cut at the closed-loop
-operating point, drives one port at a time (VSS among them) and fits the model's network to the
-blocks' terminal currents and the FB and PB levels, never to device probes. The fit runs six fixed
-paths from two starting points and keeps the one with the least error on the block responses. It
-then runs the model with the termination, and the transistor buffer's own 1 MHz ground rejection,
-and prints their difference. A planted fault that draws Cc at half its area moves the model's
-phase margin to 40.0 to 51.4 degrees at the five corners, under the 55 degree row (the transistors
-give 38.0 to 48.8 degrees; doc/design_notes.rst).
+(benches/model.py, a command bench). It finds the operating point from the blocks themselves (the
+levels of G and VOUT at which the core's G current is zero and the second stage feeds the
+termination), holds every block port of beico_cut there, drives one port at a time (VSS and VDD
+among them) and fits the model's network to the blocks' terminal currents and the FB and PB
+levels alone, never to device probes or to the whole buffer. It does so with VSS at VSSQ and held
+50 mV below and above it, a fit each. It then runs the model and the transistor buffer with the
+termination and compares them. From `signoff sim signoff/beico.toml model` at the five corners
+(2026-12-25, this revision of the model):
+
+| comparison, model against transistors | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 1 MHz ground rejection, magnitude (dB) | at most 3 | 1.88 | 2.84 | 3.19 (missed) | 2.85 | 1.96 |
+| 1 MHz ground rejection, phase (deg) | at most 15 | 3.5 | 15.3 (missed) | 19.9 (missed) | 7.6 | 3.6 |
+| the same, VSS held -50 mV (dB / deg) | 3 / 15 | 2.72 / 28.5 | 3.03 / 16.0 | 3.22 / 24.3 | 1.86 / 0.7 | 1.92 / 5.3 |
+| the same, VSS held +50 mV (dB / deg) | 3 / 15 | 2.86 / 6.2 | 0.38 / 11.4 | 3.29 / 37.5 | 2.75 / 1.8 | 1.75 / 18.6 |
+| 1 MHz VDD rejection (dB) | at most 3 | 0.17 | 0.07 | 0.31 | 0.17 | 0.33 |
+| 50 mV VSS step peak (%) | at most 20 | 32 | 43 | 40 | 43 | 26 |
+| slew (%) | at most 20 | 3.1 | 6.2 | 4.4 | 5.5 | 4.0 |
+| systematic offset (mV) | at most 0.5 | 0.001 | 0.001 | 0.001 | 0.002 | 0.006 |
+
+The model is pessimistic on ground rejection and low on the step's peak, and the rows it misses are
+in signoff/pending with the attempts in doc/design_notes.rst. Its own loop has 53.6 to 58.2 dB of
+gain, 66.4 to 75.0 deg of phase margin and 25.4 to 40.2 MHz of unity-gain frequency, against the
+transistor rows' limits. A planted fault that draws Cc at half its area moves the model's phase
+margin to 45.0 to 55.5 degrees, under 55 at four corners, and one that removes the body terms from
+model/beico.va moves it 0.6 to 7.1 dB off its own fitted network.
 
 beico_core alone, from `signoff run signoff/beico_core.toml` in the same `.ci/run`: DRC with zero
 errors, LVS match, extraction with parasitics "c", bounding box 10271 um2 (budget 10500 um2), and
