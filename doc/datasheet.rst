@@ -85,9 +85,11 @@ Runs:
 * G: ``signoff run signoff/crossings.toml`` in the same ``.ci/run`` as A (SIGNOFF PASS).
 * H: ``make load-range`` on commit 4afb6b3, recorded in doc/load_range.rst.
 * I: ``make draws-ff-hot`` on commit 4afb6b3, recorded in doc/draws_ff_hot.rst.
-* J: ``signoff sim signoff/beico.toml model`` at the five corners on 2026-12-25, on the model as
-  revised to be fitted from the block responses alone (model/beico.va and tools/model_fit.py of
-  this revision). Run A used the model before that revision.
+* J: ``signoff run signoff/beico.toml`` in ``.ci/run`` on a clean clone of commit 7c785b0, on the
+  model as revised to be fitted from the block responses alone (SIGNOFF OPEN: seven model rows
+  miss and are pending). Its transistor rows give run A's figures (single draws of the sampled
+  VSS step move by up to 0.08 mV with the benches' larger transient step, the worst draw at each
+  corner does not). Run A used the model before that revision.
 
 D, E and H ran with the tools' own uncommitted changes (how crossings.py reads signoff's exit code,
 and the model fit's paths), which touch no netlist or bench. Commit 7be43f4 changed only the

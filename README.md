@@ -68,8 +68,12 @@ is on VSS, because the substrate is shared with the logic.
 
 ## Results
 
-The figures below are from `signoff run signoff/beico.toml` in `.ci/run` on a clean clone of
-commit 93ad9b0, 2026-12-25, which ended SIGNOFF PASS with every planted fault caught.
+The transistor figures below are from `signoff run signoff/beico.toml` in `.ci/run` on a clean
+clone of commit 93ad9b0, 2026-12-25, which ended SIGNOFF PASS with every planted fault caught. The
+model was revised after that run. On commit 7c785b0, with the revised model, the same `.ci/run`
+gives the same transistor figures (single draws of the sampled VSS step move by up to 0.08 mV with
+the benches' larger transient step, the worst draws do not) and ends SIGNOFF OPEN: every planted fault is caught, and seven
+of the model's rows miss and are listed in signoff/pending.
 doc/datasheet.rst gives the same figures with the datasheet's own records and plots.
 beico_core is drawn: every whole-buffer bench simulates its extracted netlist (parasitics "c"),
 and beico_ref, beico_stage2 and beico_divider, which are not drawn, from their schematics with
@@ -116,8 +120,8 @@ termination), holds every block port of beico_cut there, drives one port at a ti
 among them) and fits the model's network to the blocks' terminal currents and the FB and PB
 levels alone, never to device probes or to the whole buffer. It does so with VSS at VSSQ and held
 50 mV below and above it, a fit each. It then runs the model and the transistor buffer with the
-termination and compares them. From `signoff sim signoff/beico.toml model` at the five corners
-(2026-12-25, this revision of the model):
+termination and compares them. From `signoff run signoff/beico.toml` in `.ci/run` on commit
+7c785b0:
 
 | comparison, model against transistors | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
