@@ -78,18 +78,15 @@ Runs:
 
 * A: ``signoff run signoff/beico.toml`` in ``.ci/run`` on a clean clone of commit 93ad9b0 (SIGNOFF PASS).
 * B: ``make datasheet-records`` on commit 7be43f4, recorded in doc/datasheet_records.rst.
-* C: ``make model-records`` on the revised model (run J's tree), recorded in doc/model_records.rst.
+* C: ``make model-records`` on the model as committed (run J's), recorded in doc/model_records.rst.
 * D: ``make crossings`` on commit 4afb6b3, recorded in doc/crossings.rst.
 * E: ``make offset300`` on commit 4afb6b3, recorded in doc/offset300.rst.
 * F: ``signoff run signoff/beico_core.toml`` in the same ``.ci/run`` as A (SIGNOFF PASS).
 * G: ``signoff run signoff/crossings.toml`` in the same ``.ci/run`` as A (SIGNOFF PASS).
 * H: ``make load-range`` on commit 4afb6b3, recorded in doc/load_range.rst.
 * I: ``make draws-ff-hot`` on commit 4afb6b3, recorded in doc/draws_ff_hot.rst.
-* J: ``signoff run signoff/beico.toml`` in ``.ci/run`` on a clean clone of commit 7c785b0, on the
-  model as revised to be fitted from the block responses alone (SIGNOFF OPEN: seven model rows
-  miss and are pending). Its transistor rows give run A's figures (single draws of the sampled
-  VSS step move by up to 0.08 mV with the benches' larger transient step, the worst draw at each
-  corner does not). Run A used the model before that revision.
+* J: ``signoff sim signoff/beico.toml model`` at the five corners on 2026-12-25, on the model as
+  committed, fitted from the block responses alone. Run A used the model before that revision.
 
 D, E and H ran with the tools' own uncommitted changes (how crossings.py reads signoff's exit code,
 and the model fit's paths), which touch no netlist or bench. Commit 7be43f4 changed only the
@@ -200,13 +197,13 @@ largest transient step of three benches, which gave the same figures at tt, ss_c
      - extracted, A
    * - model against transistors, rejection at 1 MHz (dB)
      - at most 3
-     - 1.88
-     - 2.84
-     - 3.19 (missed)
-     - 2.85
-     - 1.96
-     - 1.88
-     - 3.19
+     - 0.81
+     - 0.44
+     - 0.65
+     - 0.41
+     - 0.44
+     - 0.41
+     - 0.81
      - model and extracted, J
    * - ground rejection, 10 MHz (dB), stretch
      - at least 20
@@ -230,33 +227,33 @@ largest transient step of three benches, which gave the same figures at tt, ss_c
      - extracted, A
    * - loop gain of the model (dB)
      - at least 45
-     - 57.0
+     - 56.7
      - 55.4
-     - 53.6
-     - 58.2
      - 53.7
-     - 53.6
-     - 58.2
+     - 58.1
+     - 53.4
+     - 53.4
+     - 58.1
      - model, J
    * - phase margin of the model, VSENSE cut (deg)
      - at least 55
-     - 71.1
-     - 71.9
-     - 75.0
-     - 66.4
-     - 67.3
-     - 66.4
-     - 75.0
+     - 71.0
+     - 73.3
+     - 77.0
+     - 65.6
+     - 66.7
+     - 65.6
+     - 77.0
      - model, J
    * - unity-gain frequency of the model (MHz)
      - at least 20
-     - 32.8
-     - 25.4
-     - 27.9
-     - 40.2
-     - 39.4
-     - 25.4
-     - 40.2
+     - 32.2
+     - 24.6
+     - 27.2
+     - 38.4
+     - 38.7
+     - 24.6
+     - 38.7
      - model, J
 
 The stretch rows gate nothing; both are met at every corner.
@@ -329,17 +326,17 @@ Ground rejection against frequency
 
 .. image:: plots/ground_rejection.png
 
-Rejection is flat at 59 to 66 dB up to about 100 kHz and falls above it, through 44 to 46 dB at 1
-MHz, to its least value of 11.0 to 15.6 dB between 50 and 71 MHz (model, run C). The model is 1.9
-to 3.2 dB pessimistic at 1 MHz (run J). The curves are the Verilog-A model at each corner and the
-dots the transistors (run C). Bounce with most of its energy above 10 MHz is therefore attenuated
-by as little as 11 dB in the model, and the model carries less of a fast VSS edge than the
-transistors do. The step response below shows how a fast edge reaches VOUT.
+Rejection is flat at 57 to 80 dB up to about 100 kHz and falls above it, through 46 to 49 dB at 1
+MHz, to its least value of 8.6 to 12.1 dB between 50 and 71 MHz (model, run C). The model agrees
+with the transistors within 0.9 dB at 1 MHz and 0.4 dB at 10 MHz (runs C and J). The curves are the
+Verilog-A model at each corner and the dots the transistors (run C). Bounce with most of its energy
+above 10 MHz is therefore attenuated by as little as 9 dB. The step response below shows how a fast
+edge reaches VOUT.
 
 .. image:: plots/vss_step.png
 
-The model's peaks on 50 mV steps with 200 ps edges are 4.7 to 8.9 mV against 8.3 to 12.0 mV for
-the transistors (run C), so take fast VSS edges from the transistor benches.
+The model's peaks on 50 mV steps with 200 ps edges are 7.9 to 11.1 mV against 8.3 to 12.0 mV for
+the transistors (run C).
 
 Loop gain
 ---------
@@ -461,53 +458,53 @@ network to the port currents and the FB and PB levels. Against the transistors a
      - ff_hot
    * - 1 MHz ground rejection, magnitude (dB)
      - at most 3
-     - 1.88
-     - 2.84
-     - 3.19
-     - 2.85
-     - 1.96
+     - 0.81
+     - 0.44
+     - 0.65
+     - 0.41
+     - 0.44
    * - 1 MHz ground rejection, phase (deg)
      - at most 15
-     - 3.5
-     - 15.3
-     - 19.9
-     - 7.6
-     - 3.6
+     - 16.6
+     - 0.7
+     - 0.3
+     - 14.1
+     - 18.7
    * - the same, VSS held -50 mV (dB / deg)
      - 3 / 15
-     - 2.72 / 28.5
-     - 3.03 / 16.0
-     - 3.22 / 24.3
-     - 1.86 / 0.7
-     - 1.92 / 5.3
+     - 0.63 / 14.9
+     - 0.78 / 7.8
+     - 0.15 / 6.1
+     - 0.37 / 16.6
+     - 0.35 / 20.3
    * - the same, VSS held +50 mV (dB / deg)
      - 3 / 15
-     - 2.86 / 6.2
-     - 0.38 / 11.4
-     - 3.29 / 37.5
-     - 2.75 / 1.8
-     - 1.75 / 18.6
+     - 0.79 / 12.7
+     - 0.35 / 0.0
+     - 1.00 / 5.0
+     - 0.53 / 13.5
+     - 0.83 / 16.7
    * - 1 MHz VDD rejection (dB)
      - at most 3
+     - 0.27
+     - 0.42
+     - 0.59
      - 0.17
-     - 0.07
-     - 0.31
-     - 0.17
-     - 0.33
+     - 0.19
    * - 50 mV VSS step, peak (%)
      - at most 20
-     - 32
-     - 43
-     - 40
-     - 43
-     - 26
+     - 6.1
+     - 5.1
+     - 5.5
+     - 6.5
+     - 7.3
    * - slew (%)
      - at most 20
-     - 3.1
-     - 6.2
-     - 4.4
-     - 5.5
-     - 4.0
+     - 6.3
+     - 6.7
+     - 5.6
+     - 2.9
+     - 7.4
    * - systematic input offset (mV)
      - at most 0.5
      - 0.001
@@ -517,21 +514,19 @@ network to the port currents and the FB and PB levels. Against the transistors a
      - 0.006
    * - rms error of the fit, worst of the three VSS levels
      - below 0.1
-     - 0.067
-     - 0.070
-     - 0.064
-     - 0.066
-     - 0.068
+     - 0.052
+     - 0.056
+     - 0.052
+     - 0.051
+     - 0.057
 
 The model covers the loop's gain, poles and zero, the ground path with equal and held grounds, the
-VDD path, the slew and the systematic offset. It is 1.9 to 3.2 dB pessimistic on 1 MHz ground
-rejection, which is well above the 36 dB row in both, its phase there is up to 37 deg off with
-VSS held, and its peaks on fast VSS steps are 26 to 43 % low, because its network carries less of
-VSS into G above 100 MHz than the transistors do. Use it for small signals, supply and ground
-disturbances below about 10 MHz and steps of up to a few hundred millivolts, and take VSS steps
-with fast edges from the transistor benches. It does not model start-up, noise or mismatch beyond
-the systematic offset. Its large-signal limits are the pair's slew limit, M2's cut-off and a clamp
-of VOUT at the range that the output stage reached in its own block run.
+VDD path, the VSS step, the slew and the systematic offset. Its 1 MHz ground rejection agrees within
+1 dB, but its phase there is up to 20 deg off at tt, ff_cold and ff_hot. Use it for small signals,
+supply and ground disturbances and steps of up to a few hundred millivolts. It does not model
+start-up, noise or mismatch beyond the systematic offset. Its large-signal limits are the pair's
+slew limit, M2's cut-off and a clamp of VOUT at the range that the output stage reached in its own
+block run.
 
 Limits of use
 -------------

@@ -305,27 +305,37 @@ catch; both are pulled the same way now, which moved the nominal 1 MHz figures o
 by under 0.1 dB. Runs: the model testbench at the five corners, on the tree and on a copy with the
 fault's patch, and the fit on their block runs.
 
-The model rows of ``signoff sim signoff/beico.toml model`` at the five corners (2026-12-25, the
-working tree of this revision) leave the model 1.9 to 3.2 dB pessimistic at 1 MHz with equal
-grounds, with phase errors of 3.5 to 20 deg, and 0.4 to 3.3 dB and up to 37 deg with VSS held. VDD
-rejection agrees within 0.4 dB and 2.2 deg, the slew within 7 % and the offset within 0.01 mV, but
-the model's VSS step peaks are 26 to 43 % low. Three attempts on the fit's weights, at tt and ss_hot on
-the same block runs, with the network's 1 MHz response against the transistors' (magnitude, phase):
+With that network the model rows of ``signoff sim signoff/beico.toml model`` at the five corners
+(2026-12-25) left the model 1.9 to 3.2 dB pessimistic at 1 MHz with equal grounds, with phase
+errors of 3.5 to 20 deg, 0.4 to 3.3 dB and up to 37 deg with VSS held, and step peaks 26 to 43 %
+low, while VDD rejection agreed within 0.4 dB, the slew within 7 % and the offset within 0.01 mV.
+Four attempts followed, each judged at tt and ss_hot on the same block runs by the network's 1 MHz
+response against the transistors' (magnitude, phase):
 
-- VSS's responses from 0.3 to 3 MHz weighted three times (the present fit): +1.9 dB, +3.8 deg and
-  +3.3 dB, +19.6 deg with equal grounds; +2.8 dB, +26.5 deg and +3.1 dB, +31.4 deg with VSS held
-  -50 mV.
+- VSS's responses from 0.3 to 3 MHz weighted three times (the fit as it stood): +1.9 dB, +3.8 deg
+  and +3.3 dB, +19.6 deg with equal grounds; +2.8 dB, +26.5 deg and +3.1 dB, +31.4 deg with VSS
+  held -50 mV.
 - The same band weighted ten times: +3.4 dB, +8.3 deg and +3.5 dB, +17.2 deg; +3.1 dB, +22.5 deg
   and +3.5 dB, +23.6 deg.
 - Every drive's responses from 0.3 to 3 MHz weighted three times: +3.6 dB, +7.2 deg and +3.9 dB,
   +37.3 deg; +2.6 dB, +4.3 deg and +4.0 dB, +18.2 deg.
+- The cascodes' gate-to-drain capacitance from G and from D to NCAS (c_gd_c), which the network
+  lacked: -0.8 dB, +16.6 deg and +0.7 dB, +0.3 deg; -0.6 dB, +14.7 deg and -0.2 dB, +6.0 deg.
 
-None holds 3 dB and 15 deg everywhere, so the weights stay as they were, and the rows that miss
-are pending with their figures. Joined as the buffer joins them (with VREF held), the block runs
-themselves give 47.1 dB and -119 deg at tt and 47.4 dB and -121 deg at ss_hot, against the
-transistors' 47.8 dB and -122 deg and 48.1 dB and -125 deg, so the runs carry the answer and the
-network's structure is what falls short: the low step peaks point at a path from VSS into G above 100 MHz,
-where the fit leaves 0.2 to 0.5 of relative error on the core's G current per volt of VSS.
+The weights did not help, so they stay as they were. The block runs themselves, joined as the buffer
+joins them (with VREF held), give 47.1 dB and -119 deg at tt and 47.4 dB and -121 deg at ss_hot
+against the transistors' 47.8 dB and -122 deg and 48.1 dB and -125 deg, so the runs carried the
+answer and the network's structure fell short. The core's G admittance showed where: from 3 to
+300 MHz the fitted network had about 60 fF less at G than the block runs, while its G current per
+volt of VSS was too large above 10 MHz. A capacitance from G to a quiet node was missing, and NCAS,
+held to VSSQ by 2 pF, is that node: the 160 um cascodes overlap their drains G and D, and both run
+beside NCAS in the layout (20.8 and 18.5 fF of wire). The fit puts c_gd_c at 147 to 167 fF over the five corners.
+
+With c_gd_c the fit leaves 0.05 to 0.06 of rms error, and the model rows (same bench, 2026-12-25)
+agree within 0.9 dB at 1 MHz with equal grounds and 1.0 dB with VSS held, 0.6 dB on VDD
+rejection, 7.3 % on the VSS step's peak, 7.4 % on the slew and 0.006 mV on the offset. The 1 MHz
+phase is within 15 deg at ss_cold, ss_hot and ff_cold and 16.6 to 20.3 deg off at tt and ff_hot,
+so the three phase rows stay pending.
 
 Third round: headroom over mismatch with VSS held off VSSQ
 -----------------------------------------------------------

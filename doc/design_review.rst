@@ -253,16 +253,16 @@ M7 and P4) name ``signoff sim signoff/beico.toml model`` at the five corners on 
      - The fit's heaviest target is the joined VSS-to-VOUT response, so a wrong ground-path model
        can still agree.
      - The fit follows the blocks' own port responses alone. Its network gained the level shift's
-       node DG with its sinks, the pair's body term from VDD, the reference's output conductance
-       and the load's capacitance to its n-well, and leaves 0.06 to 0.07 of rms error. The model
-       is then 1.9 to 3.2 dB pessimistic at 1 MHz, so the locked 3 dB row misses at ss_hot and is
-       pending with three recorded attempts (doc/design_notes.rst).
+       node DG with its sinks, the pair's body term from VDD, the reference's output conductance,
+       the load's capacitance to its n-well and the cascodes' gate-to-drain capacitance to NCAS,
+       and leaves 0.05 to 0.06 of rms error. The model then agrees within 0.9 dB at 1 MHz
+       (doc/design_notes.rst has the attempts on the way).
      - model bench at the five corners; fault ``model_body_terms``, which removes both body terms
        from model/beico.va and fails the model_network row
    * - M5
      - Every model comparison is a magnitude.
      - The bench compares the complex 1 MHz response; the project's model_phase row holds the
-       phase within 15 deg. It misses at ss_cold and ss_hot (15.3 and 19.9 deg) and is pending.
+       phase within 15 deg. It misses at tt and ff_hot (16.6 and 18.7 deg) and is pending.
      - model bench; tests/test_model_fit.py refuses a sign-flipped response and the network
        without Cc
    * - M6
@@ -270,8 +270,8 @@ M7 and P4) name ``signoff sim signoff/beico.toml model`` at the five corners on 
        from the closed-loop run.
      - The block runs drive VDD and hold VSS 50 mV below and above VSSQ; the operating point and
        the systematic offset come from the blocks by a search on block runs. VDD rejection agrees
-       within 0.4 dB, the slew within 7 % and the offset within 0.01 mV; the step peak is 26 to
-       43 % low and pending.
+       within 0.6 dB, the VSS step's peak within 7.3 %, the slew within 7.4 % and the offset
+       within 0.01 mV.
      - model bench rows model_vdd_rejection, model_step, model_slew, model_offset; model records
    * - M7
      - The model reads like a fitted netlist.
@@ -313,8 +313,8 @@ M7 and P4) name ``signoff sim signoff/beico.toml model`` at the five corners on 
    * - P4
      - The model is compared only with equal grounds, and its offset never.
      - Rows on magnitude and phase with VSS held 50 mV below and above VSSQ, each on its own fit,
-       and on the offset. The offset holds; the VSS-held rows miss at some corners (up to 3.29 dB
-       and 37.5 deg) and are pending.
+       and on the offset. The magnitudes agree within 1.0 dB and the offset holds; the phase
+       with VSS held misses at ff_cold and ff_hot (up to 20.3 deg) and is pending.
      - model bench rows model_agreement_vss_below and _above, model_phase_vss_below and _above,
        model_offset
    * - P5

@@ -1,7 +1,7 @@
 Model records
 =============
 
-These records were made with ``make model-records`` on commit 74740c1 with uncommitted changes to its inputs. The model was fitted at each
+These records were made with ``make model-records`` on commit 69d24f4 with uncommitted changes to its inputs. The model was fitted at each
 corner by the model testbench (``signoff sim signoff/beico.toml model``) from block runs with the
 extracted core, and each record below was then run on the fitted model with the receiver
 termination (10 pF in parallel with 5 kOhm) and VREF fed through 1 kOhm. The transistor rows come
@@ -13,7 +13,7 @@ second stage's G sweep gave. Its output range and large steps therefore follow t
 and not the transistors' own large-signal behaviour, and its VSS steps are the small-signal response
 to a 50 mV step.
 
-The least rejection of the model from 1 kHz to 1 GHz is 11.0 dB. The specification judges
+The least rejection of the model from 1 kHz to 1 GHz is 8.6 dB. The specification judges
 ground rejection at 1 MHz (at least 36 dB) and, as a stretch row, at 10 MHz (at least 20 dB),
 and sets no limit at other frequencies.
 
@@ -27,43 +27,43 @@ and sets no limit at other frequencies.
      - ff_cold
      - ff_hot
    * - at 1 kHz
-     - 65.5
-     - 58.8
-     - 65.0
-     - 59.9
-     - 60.1
+     - 67.5
+     - 57.4
+     - 79.7
+     - 79.2
+     - 66.9
    * - at 1 MHz
-     - 45.9
-     - 43.9
-     - 44.9
-     - 45.2
-     - 45.3
+     - 48.6
+     - 46.3
+     - 47.4
+     - 48.4
+     - 47.7
    * - at 10 MHz
-     - 27.4
-     - 25.0
-     - 25.0
-     - 25.9
-     - 26.5
+     - 25.6
+     - 23.6
+     - 23.7
+     - 26.8
+     - 26.2
    * - at 100 MHz
-     - 14.3
-     - 17.5
-     - 14.4
-     - 13.7
-     - 11.5
-   * - at 1 GHz
-     - 29.2
-     - 29.9
-     - 28.6
-     - 29.3
-     - 27.4
-   * - least, 1 kHz to 1 GHz
-     - 13.2
-     - 15.6
-     - 13.4
-     - 13.1
      - 11.0
+     - 13.9
+     - 11.0
+     - 10.4
+     - 9.0
+   * - at 1 GHz
+     - 24.2
+     - 26.7
+     - 25.0
+     - 23.6
+     - 22.9
+   * - least, 1 kHz to 1 GHz
+     - 10.3
+     - 12.1
+     - 10.4
+     - 9.8
+     - 8.6
    * - where the least lies (MHz)
-     - 63
+     - 71
      - 50
      - 63
      - 71
@@ -81,11 +81,11 @@ and sets no limit at other frequencies.
      - 26.6
      - 26.2
    * - model agreement at 1 MHz (model bench)
-     - 1.88
-     - 2.84
-     - 3.19
-     - 2.85
-     - 1.96
+     - 0.81
+     - 0.44
+     - 0.65
+     - 0.41
+     - 0.44
 
 .. list-table:: VSS steps of 50 mV with 200 ps edges, peak on VOUT (mV)
    :header-rows: 1
@@ -97,11 +97,11 @@ and sets no limit at other frequencies.
      - ff_cold
      - ff_hot
    * - model
-     - 7.1
-     - 4.7
-     - 6.5
-     - 5.7
-     - 8.9
+     - 9.7
+     - 7.9
+     - 10.2
+     - 9.5
+     - 11.1
    * - transistors (gnd_step)
      - 10.4
      - 8.3
@@ -119,29 +119,29 @@ and sets no limit at other frequencies.
      - ff_cold
      - ff_hot
    * - slew, rising (V/us)
-     - 42.8
-     - 20.0
-     - 36.7
-     - 44.3
-     - 56.6
+     - 41.5
+     - 20.1
+     - 36.1
+     - 43.3
+     - 54.6
    * - slew, falling (V/us)
-     - 37.1
-     - 25.8
-     - 31.5
-     - 45.9
-     - 47.8
+     - 35.9
+     - 25.1
+     - 31.0
+     - 43.3
+     - 46.1
    * - 1 % settling, rising (ns)
-     - 27
-     - 150
+     - 31
+     - 154
      - 38
      - 24
-     - 18
+     - 19
    * - 1 % settling, falling (ns)
-     - 30
-     - 42
+     - 33
+     - 43
      - 41
      - 25
-     - 21
+     - 24
 
 .. list-table:: Output range of the model, VOUT within 12 mV of 2 VREF on a VREF sweep (V)
    :header-rows: 1

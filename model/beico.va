@@ -27,9 +27,9 @@
 //   a_dc      = (gm1 / g_at_g) (gm2 / g_at_vout) beta
 //
 // Poles and zeros. Node capacitances:
-//   c_at_g    = c_g + c_g2 + c_well + c_gd_pair + c_gd2   G, above the damping network's zero
+//   c_at_g    = c_g + c_g2 + c_well + c_gd_pair + c_gd2 + c_gd_c   G, above the damping network's zero
 //   c_at_vout = c_term + c_out + c_out_vdd + c_cc_plate + c_gd3 + c_sense
-//   c_at_d    = c_d + c_well + c_gd_pair
+//   c_at_d    = c_d + c_well + c_gd_pair + c_gd_c
 //   c_at_pb   = c_pb + c_pb_vss + c_gd3 + c_tail_pb
 // Above PB's pole, (g_ref + g_pb_vss) / (2 pi c_at_pb), the load's gm3 turns VOUT's swing on PB through c_gd3
 // into a conductance on VOUT:
@@ -153,6 +153,7 @@ module beico(VDD, VSS, VSSQ, VREF, VOUT, VSENSE);
   parameter real gm_c = 1.5e-3;         // S, cascode gate transconductance
   parameter real gmb_c = 3e-4;          // S, cascode body transconductance, body on VSS
   parameter real gds_c = 1e-4;          // S, cascode drain conductance
+  parameter real c_gd_c = 1e-13;        // F, cascodes' gate-to-drain capacitance, G and D to NCAS
   parameter real c_x = 1.5e-13;         // F, X to VSS
   parameter real c_g = 1e-13;           // F, core's share of G to VSS
   parameter real cc = 1.1e-12;          // F, compensation capacitor, X to VOUT
@@ -252,9 +253,9 @@ module beico(VDD, VSS, VSSQ, VREF, VOUT, VSENSE);
     a_dc_db = 20 * log(a_dc);
 
     // poles and zeros
-    c_at_g = c_g + c_g2 + c_well + c_gd_pair + c_gd2;
+    c_at_g = c_g + c_g2 + c_well + c_gd_pair + c_gd2 + c_gd_c;
     c_at_vout = c_term + c_out + c_out_vdd + c_cc_plate + c_gd3 + c_sense;
-    c_at_d = c_d + c_well + c_gd_pair;
+    c_at_d = c_d + c_well + c_gd_pair + c_gd_c;
     c_at_pb = c_pb + c_pb_vss + c_gd3 + c_tail_pb;
     g_vout_hf = g_at_vout + gm3 * c_gd3 / c_at_pb;
     p_dominant = g_at_g * g_at_vout / (`M_TWO_PI * (gm2 * cc + g_at_g * (c_at_vout + cc) + g_at_vout * (c_at_g + c_z)));
@@ -317,6 +318,7 @@ module beico(VDD, VSS, VSSQ, VREF, VOUT, VSENSE);
     I(D, XD) <+ gm_c * V(NCAS, XD);                          // ("vccs", gm_c, (d, xd, ncas, xd))
     I(D, XD) <+ gmb_c * V(VSS, XD);                          // ("vccs", gmb_c, (d, xd, vss, xd))
     I(D, XD) <+ gds_c * V(D, XD);                            // ("vccs", gds_c, (d, xd, d, xd))
+    I(D, NCAS) <+ c_gd_c * ddt(V(D, NCAS));                  // ("c", c_gd_c, (d, ncas))
     I(XD, VSS) <+ gm_n * V(DG, VSS);                         // ("vccs", gm_n, (xd, vss, dg, vss))
     I(XD, VSS) <+ g_o * V(XD, VSS);                          // ("vccs", g_o, (xd, vss, xd, vss))
     I(D, VSS) <+ c_d * ddt(V(D, VSS));                       // ("c", c_d, (d, vss))
@@ -336,6 +338,7 @@ module beico(VDD, VSS, VSSQ, VREF, VOUT, VSENSE);
     I(G, X) <+ gm_c * V(NCAS, X);                            // ("vccs", gm_c, (g_core, x, ncas, x))
     I(G, X) <+ gmb_c * V(VSS, X);                            // ("vccs", gmb_c, (g_core, x, vss, x))
     I(G, X) <+ gds_c * V(G, X);                              // ("vccs", gds_c, (g_core, x, g_core, x))
+    I(G, NCAS) <+ c_gd_c * ddt(V(G, NCAS));                  // ("c", c_gd_c, (g_core, ncas))
     I(X, VSS) <+ gm_n * V(DG, VSS);                          // ("vccs", gm_n, (x, vss, dg, vss))
     I(X, VSS) <+ g_o * V(X, VSS);                            // ("vccs", g_o, (x, vss, x, vss))
     I(X, VSS) <+ c_x * ddt(V(X, VSS));                       // ("c", c_x, (x, vss))

@@ -64,6 +64,7 @@ PARAMETERS = {
     "gm_c": 1.5e-3,      # cascode gate transconductance
     "gmb_c": 3e-4,       # cascode body transconductance, body on VSS
     "gds_c": 1e-4,       # cascode drain conductance
+    "c_gd_c": 1e-13,     # cascodes' gate-to-drain capacitance, G and D to NCAS
     "c_x": 1.5e-13,      # X to VSS
     "c_g": 1e-13,        # core's share of G to VSS
     "cc": 1.1e-12,       # compensation capacitor, X to VOUT
@@ -112,7 +113,8 @@ SIGNED = {"g_ref_vss", "g_f", "g_sf"}
 # only as ratios, so a weak pull keeps them physical without moving the fit.
 LOOSE = {"gm_n", "c_d", "c_xd", "g_o", "c_gd_pair", "c_in", "c_tail", "c_tail_pb", "g_tail",
          "g_f", "c_g2", "c_gd2", "c_cc_plate", "c_out", "c_fb", "c_sense", "gmb_b", "g_b", "gm_c",
-         "gmb_c", "gds_c", "r_ls", "c_ls", "c_dg", "g_s", "g_sf", "c_gb", "c_out_vdd", "c_x", "c_well", "c_n"}
+         "gmb_c", "gds_c", "r_ls", "c_ls", "c_dg", "g_s", "g_sf", "c_gb", "c_out_vdd", "c_x", "c_well", "c_n",
+         "c_gd_c", "c_g"}
 
 # responses that the fit follows
 # Left out are couplings that stay under 1 % of the port's own response across the band (the second
@@ -225,6 +227,7 @@ def elements(p):
         ("vccs", p["gm_c"], ("d", "xd", "ncas", "xd")),
         ("vccs", p["gmb_c"], ("d", "xd", "vss", "xd")),
         ("vccs", p["gds_c"], ("d", "xd", "d", "xd")),
+        ("c", p["c_gd_c"], ("d", "ncas")),
         ("vccs", p["gm_n"], ("xd", "vss", "dg", "vss")),
         ("vccs", p["g_o"], ("xd", "vss", "xd", "vss")),
         ("c", p["c_d"], ("d", "vss")),
@@ -244,6 +247,7 @@ def elements(p):
         ("vccs", p["gm_c"], ("g_core", "x", "ncas", "x")),
         ("vccs", p["gmb_c"], ("g_core", "x", "vss", "x")),
         ("vccs", p["gds_c"], ("g_core", "x", "g_core", "x")),
+        ("c", p["c_gd_c"], ("g_core", "ncas")),
         ("vccs", p["gm_n"], ("x", "vss", "dg", "vss")),
         ("vccs", p["g_o"], ("x", "vss", "x", "vss")),
         ("c", p["c_x"], ("x", "vss")),

@@ -70,10 +70,11 @@ is on VSS, because the substrate is shared with the logic.
 
 The transistor figures below are from `signoff run signoff/beico.toml` in `.ci/run` on a clean
 clone of commit 93ad9b0, 2026-12-25, which ended SIGNOFF PASS with every planted fault caught. The
-model was revised after that run. On commit 7c785b0, with the revised model, the same `.ci/run`
-gives the same transistor figures (single draws of the sampled VSS step move by up to 0.08 mV with
-the benches' larger transient step, the worst draws do not) and ends SIGNOFF OPEN: every planted fault is caught, and seven
-of the model's rows miss and are listed in signoff/pending.
+model was revised after that run. On commit 7c785b0, with the model part way through its revision,
+the same `.ci/run` gave the same transistor figures (single draws of the sampled VSS step move by up
+to 0.08 mV with the benches' larger transient step, the worst draws do not) and ended SIGNOFF OPEN
+with every planted fault caught. With the model as it now stands, three of its phase rows miss and
+are listed in signoff/pending.
 doc/datasheet.rst gives the same figures with the datasheet's own records and plots.
 beico_core is drawn: every whole-buffer bench simulates its extracted netlist (parasitics "c"),
 and beico_ref, beico_stage2 and beico_divider, which are not drawn, from their schematics with
@@ -120,26 +121,26 @@ termination), holds every block port of beico_cut there, drives one port at a ti
 among them) and fits the model's network to the blocks' terminal currents and the FB and PB
 levels alone, never to device probes or to the whole buffer. It does so with VSS at VSSQ and held
 50 mV below and above it, a fit each. It then runs the model and the transistor buffer with the
-termination and compares them. From `signoff run signoff/beico.toml` in `.ci/run` on commit
-7c785b0:
+termination and compares them. From `signoff sim signoff/beico.toml model` at the five corners
+(2026-12-25, the model as committed):
 
 | comparison, model against transistors | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 1 MHz ground rejection, magnitude (dB) | at most 3 | 1.88 | 2.84 | 3.19 (missed) | 2.85 | 1.96 |
-| 1 MHz ground rejection, phase (deg) | at most 15 | 3.5 | 15.3 (missed) | 19.9 (missed) | 7.6 | 3.6 |
-| the same, VSS held -50 mV (dB / deg) | 3 / 15 | 2.72 / 28.5 | 3.03 / 16.0 | 3.22 / 24.3 | 1.86 / 0.7 | 1.92 / 5.3 |
-| the same, VSS held +50 mV (dB / deg) | 3 / 15 | 2.86 / 6.2 | 0.38 / 11.4 | 3.29 / 37.5 | 2.75 / 1.8 | 1.75 / 18.6 |
-| 1 MHz VDD rejection (dB) | at most 3 | 0.17 | 0.07 | 0.31 | 0.17 | 0.33 |
-| 50 mV VSS step peak (%) | at most 20 | 32 | 43 | 40 | 43 | 26 |
-| slew (%) | at most 20 | 3.1 | 6.2 | 4.4 | 5.5 | 4.0 |
+| 1 MHz ground rejection, magnitude (dB) | at most 3 | 0.81 | 0.44 | 0.65 | 0.41 | 0.44 |
+| 1 MHz ground rejection, phase (deg) | at most 15 | 16.6 (missed) | 0.7 | 0.3 | 14.1 | 18.7 (missed) |
+| the same, VSS held -50 mV (dB / deg) | 3 / 15 | 0.63 / 14.9 | 0.78 / 7.8 | 0.15 / 6.1 | 0.37 / 16.6 | 0.35 / 20.3 |
+| the same, VSS held +50 mV (dB / deg) | 3 / 15 | 0.79 / 12.7 | 0.35 / 0.0 | 1.00 / 5.0 | 0.53 / 13.5 | 0.83 / 16.7 |
+| 1 MHz VDD rejection (dB) | at most 3 | 0.27 | 0.42 | 0.59 | 0.17 | 0.19 |
+| 50 mV VSS step peak (%) | at most 20 | 6.1 | 5.1 | 5.5 | 6.5 | 7.3 |
+| slew (%) | at most 20 | 6.3 | 6.7 | 5.6 | 2.9 | 7.4 |
 | systematic offset (mV) | at most 0.5 | 0.001 | 0.001 | 0.001 | 0.002 | 0.006 |
 
-The model is pessimistic on ground rejection and low on the step's peak, and the rows it misses are
-in signoff/pending with the attempts in doc/design_notes.rst. Its own loop has 53.6 to 58.2 dB of
-gain, 66.4 to 75.0 deg of phase margin and 25.4 to 40.2 MHz of unity-gain frequency, against the
+The model's phase at 1 MHz is up to 20 deg off at tt, ff_cold and ff_hot, and those rows are in
+signoff/pending with the attempts in doc/design_notes.rst. Its own loop has 53.4 to 58.1 dB of gain,
+65.6 to 77.0 deg of phase margin and 24.6 to 38.7 MHz of unity-gain frequency, against the
 transistor rows' limits. A planted fault that draws Cc at half its area moves the model's phase
-margin to 45.0 to 55.5 degrees, under 55 at four corners, and one that removes the body terms from
-model/beico.va moves it 0.6 to 7.1 dB off its own fitted network.
+margin to 44.6 to 54.4 degrees, under 55 at every corner, and one that removes the body terms from
+model/beico.va moves it off its own fitted network.
 
 beico_core alone, from `signoff run signoff/beico_core.toml` in the same `.ci/run`: DRC with zero
 errors, LVS match, extraction with parasitics "c", bounding box 10271 um2 (budget 10500 um2), and
