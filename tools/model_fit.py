@@ -110,7 +110,9 @@ SIGNED = {"g_ref_vss", "g_f", "g_sf"}
 
 # parameters held loosely by the data, pulled towards their starting value
 # The diode-side devices and the mirror pole's split between gm_n and c_d appear at the terminals
-# only as ratios, so a weak pull keeps them physical without moving the fit.
+# only as ratios, so a weak pull keeps them physical without moving the fit. The node capacitances
+# that share a node with another (c_g with c_gd_c at G, c_x, c_well, c_n) drifted to the fit's
+# lower bound at some corners or on the half-Cc circuit without it.
 LOOSE = {"gm_n", "c_d", "c_xd", "g_o", "c_gd_pair", "c_in", "c_tail", "c_tail_pb", "g_tail",
          "g_f", "c_g2", "c_gd2", "c_cc_plate", "c_out", "c_fb", "c_sense", "gmb_b", "g_b", "gm_c",
          "gmb_c", "gds_c", "r_ls", "c_ls", "c_dg", "g_s", "g_sf", "c_gb", "c_out_vdd", "c_x", "c_well", "c_n",
@@ -202,6 +204,18 @@ def elements(p):
     'y' is an admittance between two nodes (conductance g or capacitance c); 'vccs' is a current
     value * (v(c) - v(d)) that leaves node a and enters node b.
     """
+
+    def mirror_side(drain, source):
+        # cascode from the side's drain to its source, lower device from the source to VSS
+        return [
+            ("vccs", p["gm_c"], (drain, source, "ncas", source)),
+            ("vccs", p["gmb_c"], (drain, source, "vss", source)),
+            ("vccs", p["gds_c"], (drain, source, drain, source)),
+            ("c", p["c_gd_c"], (drain, "ncas")),
+            ("vccs", p["gm_n"], (source, "vss", "dg", "vss")),
+            ("vccs", p["g_o"], (source, "vss", source, "vss")),
+        ]
+
     return [
         # input pair from TAIL: output side (gate VREF) into G, diode side (gate FB) into D
         ("vccs", p["gm1"], ("tail", "g_core", "tail", "vref")),
@@ -224,12 +238,7 @@ def elements(p):
         ("c", p["c_tail_pb"], ("tail", "pb")),
 
         # mirror, diode side: cascode from D to XD, lower device from XD to VSS
-        ("vccs", p["gm_c"], ("d", "xd", "ncas", "xd")),
-        ("vccs", p["gmb_c"], ("d", "xd", "vss", "xd")),
-        ("vccs", p["gds_c"], ("d", "xd", "d", "xd")),
-        ("c", p["c_gd_c"], ("d", "ncas")),
-        ("vccs", p["gm_n"], ("xd", "vss", "dg", "vss")),
-        ("vccs", p["g_o"], ("xd", "vss", "xd", "vss")),
+        *mirror_side("d", "xd"),
         ("c", p["c_d"], ("d", "vss")),
         ("c", p["c_xd"], ("xd", "vss")),
 
@@ -244,12 +253,7 @@ def elements(p):
         ("vccs", p["g_sf"], ("g_core", "vss", "vdd", "pb")),
 
         # mirror, output side: cascode from G to X, lower device from X to VSS
-        ("vccs", p["gm_c"], ("g_core", "x", "ncas", "x")),
-        ("vccs", p["gmb_c"], ("g_core", "x", "vss", "x")),
-        ("vccs", p["gds_c"], ("g_core", "x", "g_core", "x")),
-        ("c", p["c_gd_c"], ("g_core", "ncas")),
-        ("vccs", p["gm_n"], ("x", "vss", "dg", "vss")),
-        ("vccs", p["g_o"], ("x", "vss", "x", "vss")),
+        *mirror_side("g_core", "x"),
         ("c", p["c_x"], ("x", "vss")),
         ("c", p["c_g"], ("g_core", "vss")),
 
