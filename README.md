@@ -214,7 +214,9 @@ holding the start-up row on 1 us and 10 us supply ramps.
 | layout/ | beico_core.py, the klayout.db script that draws the core; rules.py, the LU.b and wide-metal spacing checks |
 | tools/ | loop_gain.py, Middlebrook's double-injection loop gain; model_fit.py, the model's network and its fit; crossings.py, offset300.py, load_range.py, draws.py, model_records.py and datasheet_records.py, the long records, with runstate.py naming the commit they ran on; plots.py, the datasheet plots |
 | tests/ | pytest tests of the tools and rule checks; tests/faults/ the planted faults |
-| signoff/ | beico.toml, beico_core.toml, crossings.toml, datasheet.toml, the locked beico.limits.toml and the pending list |
+| signoff/ | beico.toml, beico_core.toml, crossings.toml, datasheet.toml, the locked beico.limits.toml and beico_hv.limits.toml, and the pending list |
 | doc/ | the datasheet and its plots, design review, design notes, the crossings, offset, load-range, draws, model and datasheet records, the layout plot |
 
-BEICO has no logic, so no OpenROAD flow or logic testbench runs.
+BEICO has no logic yet, so no OpenROAD flow or logic testbench runs. The locked rows of the trim
+logic and its flow stand in signoff/pending as not built, and beico_hv.limits.toml, the locked limits
+of the sg13_hv version, has no configuration yet.
