@@ -87,6 +87,9 @@ Runs:
 * I: ``make draws-ff-hot`` on commit 4afb6b3, recorded in doc/draws_ff_hot.rst.
 * J: ``signoff sim signoff/beico.toml model`` at the five corners on 2026-12-25, on the model as
   committed, fitted from the block responses alone. Run A used the model before that revision.
+* K: ``signoff sim signoff/beico.toml settle`` at ss_hot and ff_hot and ``gnd_step`` at ff_hot on
+  2026-12-26, on an uncommitted copy of commit 0a925b8 whose settle.sp steps VREF down from 0.35 to
+  0.25 V and whose gnd_step.sp returns VDD's source to VSS instead of VSSQ (doc/design_notes.rst).
 
 D, E and H ran with the tools' own uncommitted changes (how crossings.py reads signoff's exit code,
 and the model fit's paths), which touch no netlist or bench. Commit 7be43f4 changed only the
@@ -145,7 +148,7 @@ largest transient step of three benches, which gave the same figures at tt, ss_c
      - 24.3
      - 38.7
      - extracted, A
-   * - VSS step of 50 mV in 200 ps, peak on VOUT (mV)
+   * - VSS step of 50 mV in 200 ps, VSS moved alone, peak on VOUT (mV)
      - at most 15
      - 10.4
      - 8.3
@@ -215,7 +218,7 @@ largest transient step of three benches, which gave the same figures at tt, ss_c
      - 23.5
      - 26.6
      - extracted, A
-   * - 0.1 % settling of a 200 mV step (ns), stretch
+   * - 0.1 % settling of a rising step, 0.6 to 0.8 V (ns), stretch
      - at most 150
      - 47
      - 62
@@ -256,7 +259,14 @@ largest transient step of three benches, which gave the same figures at tt, ss_c
      - 38.7
      - model, J
 
-The stretch rows gate nothing; both are met at every corner.
+The stretch rows gate nothing. The 10 MHz rejection is met at every corner. The settling row is
+met for the rising step only. A falling step from 0.7 to 0.5 V disturbs PB, which biases the
+output stage's load, and VOUT keeps a small tail while PB recovers, so it settles in 174 ns at
+ss_hot and 220 ns at ff_hot and fails the 150 ns row there (run K).
+
+The ground rejection and VSS step rows move VSS alone, with VDD held against VSSQ. Where your
+decoupling holds VDD - VSS constant, VDD rides on VSS and its own path to VOUT adds to the ground
+path. The VSS step's peak then reaches 15.8 mV at ff_hot and fails the 15 mV row (run K).
 
 Ground bounce with VSS held off VSSQ
 ------------------------------------
@@ -297,7 +307,7 @@ extracted core, schematic mismatch):
      - 48.1 / 45.0
      - 48.2 / 46.5
      - 47.8 / 40.6
-   * - VSS step peak, VSS at VSSQ (mV)
+   * - VSS step peak from VSS at VSSQ, VSS moved alone (mV)
      - at most 15
      - 10.6
      - 8.7
@@ -533,6 +543,8 @@ Limits of use
 
 * BEICO rejects bounce on VSS only. The load, the divider and the cascode bias return to VSSQ,
   and bounce there is not rejected, so keep VSSQ quiet.
+* The ground rows hold with VDD held against VSSQ while VSS moves. If VDD moves with VSS, the
+  50 mV VSS step's peak fails the 15 mV row at ff_hot (see Results).
 * Keep VSS within 50 mV of VSSQ on average. The rows are judged with VSS held at those offsets and
   no further, and some stage-1 devices have little saturation margin there at the fast hot corner
   (signoff/pending lists the headroom margins).

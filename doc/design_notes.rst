@@ -457,3 +457,22 @@ draws at every corner and 39.3 dB over 100 draws at ff_hot.
 The phase margin at ss_cold loses 2.5 deg on the schematic (67.5 to 64.9 deg, same runs as above)
 to the larger lower devices and the level shift, which load D and DG, and 2.4 deg more to the drawn
 core's wiring of X and G.
+
+Falling output step slower than the stretch row
+-----------------------------------------------
+The settle bench steps VOUT up, from 0.6 to 0.8 V. A falling step from 0.7 to 0.5 V settles to
+0.1 % in 174 ns at ss_hot and 220 ns at ff_hot, over the 150 ns stretch row. The fast falling edge
+disturbs PB, which biases the second stage's PMOS load, and VOUT keeps a tail of a fraction of a
+millivolt while PB recovers. With PB held by 100 pF to VDD in a copy of the buffer, the same step
+settles in 34 ns at ff_hot. The row gates nothing, so the circuit was not changed. Runs:
+``signoff sim signoff/beico.toml settle`` at ss_hot and ff_hot on 2026-12-26, on uncommitted copies
+of commit 0a925b8 with VREF stepped from 0.35 to 0.25 V, with and without the capacitor on PB.
+
+VSS step with VDD riding on VSS
+-------------------------------
+The ground benches move VSS alone, with VDD's source returned to VSSQ. With VDD's source returned
+to VSS instead, so that VDD - VSS stays constant as the logic's decoupling would hold it, the
+50 mV VSS step's peak at ff_hot is 15.8 mV nominal and 15.6 to 15.9 mV over 30 draws, over the
+15 mV row, because VDD's own path to VOUT adds to the ground path. The circuit was not changed,
+and the datasheet states the condition. Run: ``signoff sim signoff/beico.toml gnd_step`` at ff_hot
+on 2026-12-26, on an uncommitted copy of commit 0a925b8 with that source moved.

@@ -87,13 +87,18 @@ three blocks are not drawn; the core in them is extracted.
 | DC loop gain (dB) | at least 45 | 56.9 | 55.4 | 53.6 | 58.3 | 53.6 |
 | phase margin, worse of both cuts (deg) | at least 55 | 64.8 | 62.5 | 67.4 | 62.3 | 63.2 |
 | loop unity-gain frequency (MHz) | at least 20 | 32.0 | 24.3 | 26.7 | 38.3 | 38.7 |
-| VSS step peak (mV) | at most 15 | 10.4 | 8.3 | 10.9 | 10.2 | 12.0 |
+| VSS step peak, VSS moved alone (mV) | at most 15 | 10.4 | 8.3 | 10.9 | 10.2 | 12.0 |
 | offset sigma, 30 samples (mV) | at most 3 | 1.34 | 1.30 | 1.26 | 1.41 | 1.32 |
 | power (mW) | at most 1.5 at tt | 1.17 | | | | |
 | start-up settling (us) | at most 15 | 6.7 | 8.6 | 8.8 | 5.9 | 6.3 |
 | output error (mV) | at most 5 at tt, 12 elsewhere | 1.07 | 0.50 | 1.58 | 0.89 | 1.74 |
 | ground rejection, 10 MHz (dB), stretch | at least 20 | 25.2 | 23.5 | 23.5 | 26.6 | 26.2 |
-| 0.1 % settling of 200 mV (ns), stretch | at most 150 | 47 | 62 | 60 | 35 | 32 |
+| 0.1 % settling, rising step 0.6 to 0.8 V (ns), stretch | at most 150 | 47 | 62 | 60 | 35 | 32 |
+
+The ground rows move VSS alone, with VDD held against VSSQ. With VDD riding on VSS the VSS step's
+peak fails the 15 mV row at ff_hot. The stretch rows gate nothing. The 10 MHz rejection is met at
+every corner, the settling row for the rising step only, because a falling step from 0.7 to 0.5 V
+fails it at ss_hot and ff_hot. doc/datasheet.rst gives both figures and their run.
 
 Rows judged over 30 mismatch draws at every corner, the worst draw shown, with VSS held 50 mV
 below / above VSSQ where two figures stand:
@@ -103,7 +108,7 @@ below / above VSSQ where two figures stand:
 | loop gain, VSS held (dB) | at least 45 | 57.4 / 55.4 | 55.4 / 53.3 | 54.4 / 50.9 | 58.7 / 56.9 | 54.0 / 49.6 |
 | phase margin, VSS held (deg) | at least 55 | 63.9 / 63.8 | 61.1 / 60.5 | 66.8 / 66.8 | 60.9 / 61.0 | 62.4 / 62.5 |
 | rejection, 1 MHz, VSS held (dB) | at least 36 | 48.1 / 45.9 | 47.1 / 45.5 | 48.1 / 45.0 | 48.2 / 46.5 | 47.8 / 40.6 |
-| VSS step peak (mV) | at most 15 | 10.6 | 8.7 | 11.0 | 10.5 | 12.2 |
+| VSS step peak, VSS moved alone (mV) | at most 15 | 10.6 | 8.7 | 11.0 | 10.5 | 12.2 |
 
 The rows with VSS held and the sampled step are the project's own, at the locked limits of the
 corresponding transistor rows. The sampled rows use
