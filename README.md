@@ -209,6 +209,13 @@ failed is listed in `signoff/pending`.
 `signoff run` on signoff/beico.toml, beico_core.toml, crossings.toml and datasheet.toml, the last
 holding the start-up row on 1 us and 10 us supply ramps.
 
+On a clean clone of commit bcf2ca8, with an empty HOME, `.ci/run` passed (exit 0) in 46.7 minutes
+on an 8-core machine with 2.0 GHz Xeon cores on 2026-12-26. The time goes to signoff/beico.toml
+(17.3 minutes of rows, most of them the 30-draw rows, and 18.4 minutes of planted faults, which run
+the model bench again), signoff/crossings.toml (8.2 minutes), the pytest suite (1.9 minutes) and
+the rest (under 1 minute). That is over the project's aim of 30 minutes on 8 cores, and
+signoff/pending lists it (`ci_time`).
+
 ## Repository
 
 | folder | contents |
