@@ -261,8 +261,8 @@ largest transient step of three benches, which gave the same figures at tt, ss_c
 
 The stretch rows gate nothing. The 10 MHz rejection is met at every corner. The settling row is
 met for the rising step only. A falling step from 0.7 to 0.5 V disturbs PB, which biases the
-output stage's load, and VOUT keeps a small tail while PB recovers, so it settles in 174 ns at
-ss_hot and 220 ns at ff_hot and fails the 150 ns row there (run K).
+output stage's load, and VOUT stays outside the 0.1 % band while PB recovers. It settles in
+174 ns at ss_hot and 220 ns at ff_hot and fails the 150 ns row there (run K).
 
 The ground rejection and VSS step rows move VSS alone, with VDD held against VSSQ. Where your
 decoupling holds VDD - VSS constant, VDD rides on VSS and its own path to VOUT adds to the ground

@@ -462,11 +462,11 @@ Falling output step slower than the stretch row
 -----------------------------------------------
 The settle bench steps VOUT up, from 0.6 to 0.8 V. A falling step from 0.7 to 0.5 V settles to
 0.1 % in 174 ns at ss_hot and 220 ns at ff_hot, over the 150 ns stretch row. The fast falling edge
-disturbs PB, which biases the second stage's PMOS load, and VOUT keeps a tail of a fraction of a
-millivolt while PB recovers. With PB held by 100 pF to VDD in a copy of the buffer, the same step
-settles in 34 ns at ff_hot. The row gates nothing, so the circuit was not changed. Runs:
-``signoff sim signoff/beico.toml settle`` at ss_hot and ff_hot on 2026-12-26, on uncommitted copies
-of commit 0a925b8 with VREF stepped from 0.35 to 0.25 V, with and without the capacitor on PB.
+disturbs PB, which biases the second stage's PMOS load, and VOUT stays outside the 0.2 mV band
+while PB recovers. With PB held by 100 pF to VDD in a copy of the buffer, the same step settles in
+34 ns at ff_hot. The row gates nothing, so the circuit was not changed. Runs: ``signoff sim
+signoff/beico.toml settle`` at ss_hot and ff_hot on 2026-12-26, on uncommitted copies of commit
+0a925b8 with VREF stepped from 0.35 to 0.25 V, and at ff_hot alone with the capacitor on PB.
 
 VSS step with VDD riding on VSS
 -------------------------------
